@@ -1,0 +1,43 @@
+pump and clock driver, vout held
+.include ../cells/ar_clkdrv.spice
+.include ../cells/ar_pump.spice
+.param vout_held=3.0
+
+Vin vin_s 0 pwl(0 0 200n {vdd})
+Rin vin_s vin 0.5
+Ven en_s 0 pwl(0 0 200n {vdd})
+Ren en_s en 1k
+Vtest test_s 0 0
+Rtest test_s test 1k
+Vcmp cmp_s 0 pwl(0 0 200n {vdd})
+Rcmp cmp_s cmp 1k
+Vck ck_s 0 pulse(0 {vdd} 0 0.5n 0.5n 24.5n 50n)
+Rck ck_s ck 100
+Vckb ckb_s 0 pulse(0 {vdd} 25n 0.5n 0.5n 24.5n 50n)
+Rckb ckb_s ckb 100
+Vout vout_s 0 pwl(0 0 200n {vout_held})
+Rout vout_s vout 10
+
+Xdrv vin 0 en test cmp ck ckb p1 p2 b1n b2n ar_clkdrv
+Xpump vin vout p1 p2 b1n b2n 0 ar_pump
+
+.tran 0.5n 3u
+.save v(p1) v(p2) v(b1n) v(b2n) i(Vout) i(Vin) v(xpump.n4) v(xpump.g4) v(vout) v(xdrv.vg)
+.meas tran iout avg i(Vout) from=2u to=3u
+.meas tran iin avg i(Vin) from=2u to=3u
+.meas tran nov12 trig v(p1) val={vdd/2} fall=50 targ v(p2) val={vdd/2} rise=50
+.meas tran nov21 trig v(p2) val={vdd/2} fall=50 targ v(p1) val={vdd/2} rise=51
+.meas tran b1lead trig v(p1) val={vdd/2} rise=50 targ v(b1n) val={vdd/2} fall=50
+.meas tran b1lag trig v(b1n) val={vdd/2} rise=50 targ v(p1) val={vdd/2} fall=50
+.meas tran b2lead trig v(p2) val={vdd/2} rise=50 targ v(b2n) val={vdd/2} fall=50
+.meas tran b2lag trig v(b2n) val={vdd/2} rise=50 targ v(p2) val={vdd/2} fall=50
+.meas tran n4max max v(xpump.n4) from=2u to=3u
+.meas tran g4min min v(xpump.g4) from=2u to=3u
+.meas tran vgmin min v(xdrv.vg) from=2u to=3u
+.control
+run
+let iout_ua = -iout*1e6
+let iin_ua = -iin*1e6
+print iout_ua iin_ua
+.endc
+.end

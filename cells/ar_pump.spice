@@ -1,0 +1,49 @@
+.subckt ar_pump vin vout p1 p2 b1n b2n vss
+
+* pump capacitors, 52u x 52u: 4.06 pF, bottom plate on the clock side
+Xc1 n1 p1 cap_cmim w=52u l=52u
+Xc2 n2 p2 cap_cmim w=52u l=52u
+Xc3 n3 p1 cap_cmim w=52u l=52u
+Xc4 n4 p2 cap_cmim w=52u l=52u
+* plate parasitics, estimated: bottom plate 2 % of C, top plate and wiring 15 fF
+Xbp1 p1 vss cparasitic c=81f
+Xbp2 p2 vss cparasitic c=81f
+Xbp3 p1 vss cparasitic c=81f
+Xbp4 p2 vss cparasitic c=81f
+Xtp1 n1 vss cparasitic c=15f
+Xtp2 n2 vss cparasitic c=15f
+Xtp3 n3 vss cparasitic c=15f
+Xtp4 n4 vss cparasitic c=15f
+
+* transfer switches: stage k passes charge from its lower node to its upper one
+* s0, s2 and s4 conduct while p2 is high (boost b2n), s1 and s3 while p1 is high (b1n)
+* each keeper is gated by the clock of its lower terminal, which for s0 (lower terminal vin) is p2
+Xs0 vin n1 g0 b2n p2 vss ar_pump_switch
+Xs1 n1 n2 g1 b1n n1 vss ar_pump_switch
+Xs2 n2 n3 g2 b2n n2 vss ar_pump_switch
+Xs3 n3 n4 g3 b1n n3 vss ar_pump_switch
+Xs4 n4 vout g4 b2n n4 vss ar_pump_switch
+.ends ar_pump
+
+* one transfer switch with its own n-well, boost capacitor and keeper
+* lo is the terminal that is high while the switch conducts, hi the one above it at rest
+.subckt ar_pump_switch lo hi g b kg vss
+* 60u / 0.4u: about 1 kohm at VSG 1.2 V (typical), so a 4 pF stage settles within the 20 ns
+* window; wider switches gained nothing at slow, -20 C, where the gate drive is short
+Xsw lo g hi well sg13_hv_pmos w=60u l=0.4u ng=10
+* well to the higher terminal
+Xwa lo hi well well sg13_hv_pmos w=2u l=0.4u
+Xwb hi lo well well sg13_hv_pmos w=2u l=0.4u
+* keeper: ties g to hi while kg is low, so g follows hi down when hi's clock falls and the
+* boost starts from hi; kg rises before b falls, so the keeper takes no charge from the window
+Xkp hi kg g well sg13_hv_pmos w=20u l=0.4u ng=2
+* 1 Mohm defines g where lo and hi are equal and the switched keeper is off; it takes
+* about 20 fC, under 20 mV, from a 20 ns boost window
+Xrk g well vss rhigh w=0.5u l=368u
+* boost: 1 pF against about 0.17 pF of gate and keeper, so g moves by about 0.85 of the b swing
+Xcb g b cap_cmim w=26u l=26u
+Xbpb b vss cparasitic c=20f
+Xtpg g vss cparasitic c=10f
+* n-well to substrate, estimated
+Xwell well vss cparasitic c=25f
+.ends vss ar_pump_switch

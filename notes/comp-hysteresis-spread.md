@@ -1,0 +1,27 @@
+# Comparator hysteresis spreads with corner and mismatch
+
+## Failure
+
+With the cross-coupled loads 17 % wider than the diodes (0.35 um against 0.3 um), the hysteresis
+was 2.6 mV at typical but 4.5 mV at slow, over the 4 mV budget, and 0.2 mV at fast (comp bench,
+schematic). With the final width of 0.345 um, eight mismatch samples at typical (VIN 1.2 V) gave
+hysteresis from 0.2 to 6.9 mV and thresholds from -14 to +18 mV.
+
+## Cause
+
+The hysteresis comes from the current ratio of the cross-coupled and diode devices, less the output
+conductance of these short devices. At 2 mV of hysteresis the net ratio is only a few percent, so
+the corner's current (the bias spreads from about 0.55 to 1.9 times typical) and the output
+conductance move it strongly, and the mismatch of 0.3 um / 0.15 um devices (about 10 mV of
+threshold each) is larger than the ratio itself. The first ramp of the bench also ran too fast
+(5 mV/us), so the switching delay was read as about 0.7 mV of extra hysteresis, and its range of
++-12 mV missed the offsets of some samples.
+
+## Fix
+
+The cross-coupled width is now 0.345 um: 1.5 mV at typical, 3.2 mV at slow and 0.2 mV at fast.
+The bench ramps at 2 mV/us over +-30 mV. The spread under mismatch is not fixed. The offset is
+trimmed out with the divider, but the hysteresis can reach about 7 mV at the input (35 mV at VOUT)
+in some samples, which the ripple budget does not allow. Setting the hysteresis by a current
+switched from the output (hysteresis = current / gm) instead of a width ratio would make it
+follow a ratio of bias currents, but it changes the architecture and is not done here.
