@@ -1,44 +1,25 @@
 whole rail regulating at code 16, 10 uA load, driver static then toggling
 .include ../cells/adaptrail.spice
-.param tstart=9u tsplit=13u tstop=16u
+.include rail_pins.inc
+.include rail_clock.inc
+.param tstart=2u tsplit=5.5u tstop=8u
 
-* supplies and inputs through their source impedances
+* supplies through their source impedances
 Vin vin_s 0 pwl(0 0 0.2u {vdd})
 Rin vin_s vin 0.5
-Vlogic vl_s 0 pwl(0 0 0.2u {vlogic})
-Rlogic vl_s vl 1
 Ven en_s 0 pwl(0 0 0.3u 0 0.35u {vdd})
 Ren en_s en 1k
-Vtest test_s 0 0
-Rtest test_s test 1k
-Vck ck_s 0 pulse(0 {vdd} 0 0.5n 0.5n 24.5n 50n)
-Rck ck_s ck 100
-Vckb ckb_s 0 pulse(0 {vdd} 25n 0.5n 0.5n 24.5n 50n)
-Rckb ckb_s ckb 100
-Vref vref_s 0 0.6
-Rref vref_s vref 10k
-Xcref vref 0 cap_cmim w=20u l=20u
 
 * level-shifter input: static, then a 1 MHz square wave after tsplit
 Vinp in_s 0 pulse(0 {vlogic} {tsplit} 0.5n 0.5n 499.5n 1u)
 Rinp in_s in 1k
 
-* code 16
-Rt0 0 trim0 10k
-Rt1 0 trim1 10k
-Rt2 0 trim2 10k
-Rt3 0 trim3 10k
-Rt4 vin trim4 10k
-Rs0 0 sar0 10k
-Rs1 0 sar1 10k
-Rs2 0 sar2 10k
-Rs3 0 sar3 10k
-Rs4 0 sar4 10k
-
 Xdut vin 0 en test ck ckb vref in trim0 trim1 trim2 trim3 trim4 sar0 sar1 sar2 sar3 sar4 vout drv cmp adaptrail
-Iload vout 0 10u
-Xgate drv 0 cap_cmim w=36.5u l=36.5u
+* 10 uA at 3.0 V; a resistor, so the load does not pull the rail below ground before the wake
+Rload vout 0 300k
 
+* the rail starts just below its threshold, so regulation begins within a microsecond
+.ic v(vout)=2.95
 .tran 1n {tstop}
 .save v(vout) v(cmp) i(Vin) @n.xdut.xpump.xs4.xsw.nsg13_hv_pmos[ids]
 

@@ -7,7 +7,7 @@
 .model ar_trim_in adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=100p fall_delay=100p
 .model ar_trim_out dac_bridge out_low=0 out_high={vlogic} t_rise=0.5n t_fall=0.5n
 
-atrim_in [clk rst_n test_l cmp] [trim_clk trim_rst_n trim_test trim_cmp] ar_trim_in
+atrim_in [ck rst_n test cmp] [trim_clk trim_rst_n trim_test trim_cmp] ar_trim_in
 atrim [trim_clk trim_rst_n trim_test trim_cmp]
 + [trim_sar4 trim_sar3 trim_sar2 trim_sar1 trim_sar0 trim_done] ar_trim_logic
 atrim_out [trim_sar0 trim_sar1 trim_sar2 trim_sar3 trim_sar4 trim_done]

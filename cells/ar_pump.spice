@@ -46,4 +46,4 @@ Xbpb b vss cparasitic c=20f
 Xtpg g vss cparasitic c=10f
 * n-well to substrate, estimated
 Xwell well vss cparasitic c=25f
-.ends vss ar_pump_switch
+.ends ar_pump_switch

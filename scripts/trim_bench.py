@@ -1,0 +1,226 @@
+"""Trim bench: the trim search at the trim conditions, then regulation at the corner, in one run.
+
+The first transient runs at 27 C and VIN 1.20 V in test mode: the tester holds VOUT at 3.00 V and
+rtl/ar_trim.sv (Icarus, through d_cosim) searches the code. ngspice decodes the code from the sar
+pins and writes it onto the fuse pins. The second transient runs at the corner's VIN and
+temperature from the forced state: the tester's relay opens at 0.5 us, the rail regulates at the
+nominal code 16 (the untrimmed error) and from CODE_STEP at the found code (the trimmed VOUT).
+ngspice keeps the mismatch draw between the two transients, so a sample is trimmed and measured
+as one part.
+
+d_cosim can't start Icarus twice in one process: in the second transient it warns of mismatched
+XSPICE/co-simulator port counts and holds the sar pins at 0. They are unused there (test = 0
+selects the fuse pins), so those warnings, and only after the second transient starts, are
+allowed; the script checks that test was low.
+
+Prints vout_trimmed_v, untrimmed_err_pct and code.
+"""
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import spicerun  # noqa: E402
+from spicerun import SpiceError  # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
+STIMULUS = ROOT / "benches" / "trim.sp"
+RTL = ROOT / "rtl" / "ar_trim.sv"
+DESIGN = "ar_trim.vvp"
+SEARCH = "trim_search.txt"
+FIGURES = "trim_figures.txt"
+
+TRIM_TEMP = 27.0
+TRIM_VIN = 1.20
+NOMINAL_CODE = 16
+TARGET = 3.00
+CLOCK = 50e-9
+RESET_END = 0.5e-6          # the stimulus releases rst_n here
+RELAY_OPEN = 0.5e-6         # second transient: the tester lets go of VOUT
+CODE_STEP = 4.0e-6          # second transient: code 16 until here, then the found code
+STOP = 10.0e-6              # end of the second transient
+# (start, late, end): whole limit cycles from the first rise of cmp after start to the first
+# rise after late, which must come before end
+UNTRIMMED = (1.5e-6, 3.0e-6, CODE_STEP)
+TRIMMED = (CODE_STEP + 3.5e-6, STOP - 1.2e-6, STOP)
+TESTER_TOLERANCE = 0.01     # V: the tester must hold VOUT this close to 3.00 V in the search
+LEVEL_TOLERANCE = 0.1       # share of VLOGIC: a sar pin further from its level is no logic level
+
+SEARCH_NAMES = ["trim_done", "code", "tester_vout", "s0", "s1", "s2", "s3", "s4"]
+FIGURE_NAMES = ["u_t1", "u_t2", "u_mean", "t_t1", "t_t2", "t_mean", "test_high"]
+ALLOWED_LATE = re.compile(r"(?i)mismatched xspice/co-simulator (input|output) counts")
+
+
+def settle_cycles(source):
+    """The SETTLE parameter's default in the RTL."""
+    found = re.findall(r"parameter\s+int\s+SETTLE\s*=\s*(\d+)", source)
+    if len(found) != 1:
+        raise SpiceError("the trim logic gives no single SETTLE default")
+    return int(found[0])
+
+
+def search_time(settle):
+    """Reset, the synchronisers, five trials of preset and trial code, and 1 us to spare."""
+    return RESET_END + (4 + 5 * 2 * settle) * CLOCK + 1e-6
+
+
+def bits(code):
+    """The five bits of a code, LSB first."""
+    if code != int(code) or not 0 <= code <= 31:
+        raise SpiceError(f"{code} is not a 5-bit code")
+    return [(int(code) >> k) & 1 for k in range(5)]
+
+
+def number(value):
+    return f"{value:.6g}"
+
+
+def window(prefix, limits, half):
+    start, late, _ = limits
+    return [
+        f"let {prefix}_from = {number(start)}",
+        f"let {prefix}_late = {number(late)}",
+        f"meas tran {prefix}_t1 when v(cmp)={number(half)} rise=1 td=$&{prefix}_from",
+        f"meas tran {prefix}_t2 when v(cmp)={number(half)} rise=1 td=$&{prefix}_late",
+        f"meas tran {prefix}_mean avg v(vout) from=$&{prefix}_t1 to=$&{prefix}_t2",
+    ]
+
+
+def pin_wave(first, second, vdd):
+    """A fuse pin: VIN's ramp, the first bit until CODE_STEP, then the second."""
+    a, b = number(first * vdd), number(second * vdd)
+    return f"[ 0 0 0.2u {a} {number(CODE_STEP)} {a} {number(CODE_STEP + 1e-9)} {b} ]"
+
+
+def control(vdd, temp, vlogic, settle):
+    """The .control lines of the whole bench."""
+    lines = [
+        "set numdgt=8",
+        f"option temp={number(TRIM_TEMP)}",
+        f"tran 1n {number(search_time(settle))}",
+        "let k_end = length(time) - 1",
+    ]
+    for k in range(5):
+        lines.append(f"let s{k} = v(sar{k})[k_end]")
+        lines.append(f"let bit{k} = s{k} gt {number(vlogic / 2)}")
+    lines += [
+        "let code = bit0 + 2*bit1 + 4*bit2 + 8*bit3 + 16*bit4",
+        f"let trim_done = v(done)[k_end] gt {number(vlogic / 2)}",
+        "let tester_vout = v(vout)[k_end]",
+        f"print {' '.join(SEARCH_NAMES)} > {SEARCH}",
+        # the corner: VIN, en, test low, the relay opening, code 16 then the found code
+        f"alter @vin[pwl] = [ 0 0 0.2u {number(vdd)} ]",
+        f"alter @ven[pwl] = [ 0 0 0.2u {number(vdd)} ]",
+        "alter @vtest[pwl] = [ 0 0 1 0 ]",
+        f"alter @vrel[pwl] = [ 0 1 {number(RELAY_OPEN)} 1 {number(RELAY_OPEN + 10e-9)} 0 ]",
+    ]
+    for k, nominal in enumerate(bits(NOMINAL_CODE)):
+        a = number(nominal * vdd)
+        lines.append(f"let fuse{k} = bit{k} * {number(vdd)}")
+        lines.append(f"alter @vt{k}[pwl] = [ 0 0 0.2u {a} {number(CODE_STEP)} {a} "
+                     f"{number(CODE_STEP + 1e-9)} $&fuse{k} ]")
+    lines += [
+        f"option temp={number(temp)}",
+        f"tran 1n {number(STOP)}",
+        *window("u", UNTRIMMED, vdd / 2),
+        *window("t", TRIMMED, vdd / 2),
+        f"let test_high = vecmax(v(test)) gt {number(vdd / 2)}",
+        f"print {' '.join(FIGURE_NAMES)} > {FIGURES}",
+    ]
+    return lines
+
+
+def decode(search, vlogic):
+    """The code from the sar pin voltages, checked against the one that ngspice held."""
+    code = 0
+    for k in range(5):
+        volts = search[f"s{k}"]
+        bit = volts > vlogic / 2
+        if abs(volts - bit * vlogic) > LEVEL_TOLERANCE * vlogic:
+            raise SpiceError(f"sar{k} ends at {volts:.3f} V, no logic level of {vlogic:.2f} V")
+        code |= bit << k
+    if search["code"] != code:
+        raise SpiceError(f"ngspice held code {search['code']:g}, but the sar pins read {code}")
+    if search["trim_done"] != 1:
+        raise SpiceError("the search did not raise done")
+    if abs(search["tester_vout"] - TARGET) > TESTER_TOLERANCE:
+        raise SpiceError(f"the tester held VOUT at {search['tester_vout']:.4f} V, not {TARGET:.2f} V")
+    return code
+
+
+def whole_cycles(values, prefix, limits):
+    """Mean VOUT of a window, which must close before its end."""
+    start, _, end = limits
+    first, last = values[f"{prefix}_t1"], values[f"{prefix}_t2"]
+    if not start <= first < last <= end:
+        raise SpiceError(f"the {prefix} window's cycles run from {first:.4g} s to {last:.4g} s, "
+                         f"outside {start:.4g} s to {end:.4g} s")
+    return values[f"{prefix}_mean"]
+
+
+def figures(search, values, vlogic):
+    code = decode(search, vlogic)
+    if values["test_high"] != 0:
+        raise SpiceError("test was high in the regulation")
+    untrimmed = whole_cycles(values, "u", UNTRIMMED)
+    trimmed = whole_cycles(values, "t", TRIMMED)
+    return {"vout_trimmed_v": trimmed, "untrimmed_err_pct": (untrimmed - TARGET) / TARGET * 100, "code": code}
+
+
+def check_log(text):
+    """Errors in the log. The co-simulator's count warnings are allowed only in the second
+    transient, after its 'Doing analysis' line."""
+    starts = [match.start() for match in re.finditer(r"Doing analysis at TEMP", text)]
+    if len(starts) != 2:
+        raise SpiceError(f"ngspice ran {len(starts)} analyses, not 2")
+    position = 0
+    for line in text.splitlines(keepends=True):
+        if spicerun.ERROR_LINE.search(line) and not (position > starts[1] and ALLOWED_LATE.search(line)):
+            raise SpiceError(f"ngspice: {line.strip()}")
+        position += len(line)
+
+
+def run(folder, vdd, temp, vlogic, header=None, netlist=None):
+    folder = Path(folder)
+    settle = settle_cycles(spicerun.existing(RTL, "trim logic").read_text())
+    subprocess.run(["iverilog", "-g2012", "-s", "ar_trim", "-o", str(folder / DESIGN), str(RTL)], check=True)
+    title, body = spicerun.read_stimulus(STIMULUS)
+    for name in (SEARCH, FIGURES):
+        (folder / name).unlink(missing_ok=True)
+    deck = spicerun.write_deck(folder / "trim_run.sp", title, body, control(vdd, temp, vlogic, settle), header, netlist)
+    log = folder / "trim_run.log"
+    spicerun.existing(folder / DESIGN, "the Icarus design")
+    with open(log, "w") as out:
+        done = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, stdout=out, stderr=subprocess.STDOUT,
+                              stdin=subprocess.DEVNULL, env=dict(os.environ, OMP_NUM_THREADS="1"))
+    text = log.read_text(errors="replace")
+    check_log(text)
+    if done.returncode:
+        raise SpiceError(f"ngspice exited with code {done.returncode} (see {log})")
+    temps = [float(value) for value in re.findall(r"Doing analysis at TEMP = (\S+)", text)]
+    if abs(temps[0] - TRIM_TEMP) > 0.01 or abs(temps[1] - temp) > 0.01:
+        raise SpiceError(f"ngspice ran at {temps} C, not [{TRIM_TEMP}, {temp}]")
+    search = spicerun.read_values(folder / SEARCH, SEARCH_NAMES)
+    values = spicerun.read_values(folder / FIGURES, FIGURE_NAMES)
+    return figures(search, values, vlogic)
+
+
+def main():
+    try:
+        vdd = float(spicerun.setting("SIGNOFF_VDD"))
+        temp = float(spicerun.setting("SIGNOFF_TEMP"))
+        vlogic = float(spicerun.setting("SIGNOFF_VLOGIC"))
+        found = run(spicerun.setting("SIGNOFF_DIR"), vdd, temp, vlogic)
+    except (SpiceError, subprocess.CalledProcessError) as error:
+        print(f"trim_bench: {error}", file=sys.stderr)
+        return 1
+    print(f"vout_trimmed_v = {found['vout_trimmed_v']:.4f}")
+    print(f"untrimmed_err_pct = {found['untrimmed_err_pct']:.3f}")
+    print(f"code = {found['code']}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,146 @@
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "scripts"))
+
+import spicerun  # noqa: E402
+import trim_bench  # noqa: E402
+from spicerun import SpiceError  # noqa: E402
+
+VLOGIC = 1.2
+
+
+def search(pins, **changed):
+    """The search file's values for a clean code, with some values changed."""
+    values = {"trim_done": 1.0, "code": float(pins), "tester_vout": 3.0004}
+    for k in range(5):
+        values[f"s{k}"] = VLOGIC * ((pins >> k) & 1)
+    values.update(changed)
+    return values
+
+
+def regulation(untrimmed=3.06, trimmed=3.01, **changed):
+    values = {"u_t1": 1.6e-6, "u_t2": 3.2e-6, "u_mean": untrimmed,
+              "t_t1": 7.6e-6, "t_t2": 9.0e-6, "t_mean": trimmed, "test_high": 0.0}
+    values.update(changed)
+    return values
+
+
+def test_bits_are_lsb_first():
+    assert trim_bench.bits(16) == [0, 0, 0, 0, 1]
+    assert trim_bench.bits(3) == [1, 1, 0, 0, 0]
+    for wrong in (-1, 32, 2.5):
+        with pytest.raises(SpiceError):
+            trim_bench.bits(wrong)
+
+
+def test_decode_reads_the_pins_in_order():
+    # 3 and 24 differ only in the order of the pins
+    assert trim_bench.decode(search(3), VLOGIC) == 3
+    assert trim_bench.decode(search(24), VLOGIC) == 24
+    assert trim_bench.decode(search(0), VLOGIC) == 0
+    assert trim_bench.decode(search(31), VLOGIC) == 31
+
+
+def test_decode_refuses_a_pin_between_levels():
+    with pytest.raises(SpiceError, match="sar2"):
+        trim_bench.decode(search(0, s2=0.55), VLOGIC)
+
+
+def test_decode_refuses_a_code_that_ngspice_read_otherwise():
+    with pytest.raises(SpiceError, match="held code"):
+        trim_bench.decode(search(3, code=24.0), VLOGIC)
+
+
+def test_decode_refuses_no_done_and_a_loose_tester():
+    with pytest.raises(SpiceError, match="done"):
+        trim_bench.decode(search(5, trim_done=0.0), VLOGIC)
+    with pytest.raises(SpiceError, match="tester"):
+        trim_bench.decode(search(5, tester_vout=2.95), VLOGIC)
+
+
+def test_figures_keep_the_sign_of_the_error():
+    high = trim_bench.figures(search(12), regulation(untrimmed=3.06), VLOGIC)
+    assert high["untrimmed_err_pct"] == pytest.approx(2.0)
+    assert high["vout_trimmed_v"] == pytest.approx(3.01)
+    assert high["code"] == 12
+    low = trim_bench.figures(search(20), regulation(untrimmed=2.97), VLOGIC)
+    assert low["untrimmed_err_pct"] == pytest.approx(-1.0)
+
+
+def test_figures_refuse_a_window_that_is_not_closed_in_time():
+    with pytest.raises(SpiceError, match="window"):
+        trim_bench.figures(search(12), regulation(t_t2=10.5e-6), VLOGIC)
+    with pytest.raises(SpiceError, match="window"):
+        trim_bench.figures(search(12), regulation(u_t2=1.5e-6), VLOGIC)
+
+
+def test_figures_refuse_test_high_in_the_regulation():
+    with pytest.raises(SpiceError, match="test"):
+        trim_bench.figures(search(12), regulation(test_high=1.0), VLOGIC)
+
+
+def test_log_allows_the_cosimulator_warning_only_in_the_second_transient():
+    warning = "Instance: atrim   Message: Warning: mismatched XSPICE/co-simulator input counts: 4/0.\n"
+    first = "Doing analysis at TEMP = 27.000000 and TNOM = 27.000000\nNo. of Data Rows : 9\n"
+    second = "Doing analysis at TEMP = -20.000000 and TNOM = 27.000000\n"
+    trim_bench.check_log(first + second + warning)
+    with pytest.raises(SpiceError, match="co-simulator"):
+        trim_bench.check_log(first + warning + second)
+    with pytest.raises(SpiceError, match="analyses"):
+        trim_bench.check_log(first)
+    with pytest.raises(SpiceError, match="too small"):
+        trim_bench.check_log(first + second + "doAnalyses: TRAN:  Timestep too small; time = 1e-6\n")
+
+
+def test_settle_default_is_read_from_the_logic():
+    assert trim_bench.settle_cycles("module m #(parameter int SETTLE = 40) ();") == 40
+    with pytest.raises(SpiceError):
+        trim_bench.settle_cycles("module m #(parameter int HOLD = 40) ();")
+
+
+def test_search_files_with_a_missing_or_garbled_value_fail(tmp_path):
+    names = trim_bench.SEARCH_NAMES
+    path = tmp_path / trim_bench.SEARCH
+    path.write_text("".join(f"{name} = 1\n" for name in names[:-1]))
+    with pytest.raises(SpiceError, match="no value"):
+        spicerun.read_values(path, names)
+    path.write_text("".join(f"{name} = 1\n" for name in names) + "code = nan\n")
+    with pytest.raises(SpiceError):
+        spicerun.read_values(path, names)
+    path.write_text("trim_done = 1\ncode is 3\n")
+    with pytest.raises(SpiceError, match="not 'name = number'"):
+        spicerun.read_values(path, names)
+
+
+def test_window_averages_whole_cycles_in_ngspice(tmp_path):
+    # cmp rises every 0.5 us from 0.25 us; VOUT ramps from 2.97 V to 3.07 V over each cycle,
+    # starting at the rise, and drops at once: 3.02 V over whole cycles, but 2.97 V to 3.07 V over
+    # a part of one. The second window starts after a rise, so it must wait for the next.
+    rises = [0.25e-6 + 0.5e-6 * n for n in range(8)]
+    points = ["0 3.07"]
+    for rise in rises:
+        points += [f"{rise:.6g} 3.07", f"{rise + 1e-9:.6g} 2.97", f"{rise + 0.5e-6 - 1e-9:.6g} 3.07"]
+    limits = (0.3e-6, 1.5e-6, 4e-6)
+    deck = tmp_path / "window.sp"
+    deck.write_text("\n".join([
+        "window test",
+        "Vcmp cmp 0 pulse(0 1.2 0.25u 1n 1n 0.2u 0.5u)",
+        f"Vout vout 0 pwl({' '.join(points)})",
+        ".control",
+        "set numdgt=8",
+        "tran 1n 4u",
+        *trim_bench.window("u", limits, 0.6),
+        "print u_t1 u_t2 u_mean > window.txt",
+        ".endc",
+        ".end",
+    ]) + "\n")
+    subprocess.run(["ngspice", "-b", str(deck)], cwd=tmp_path, check=True, capture_output=True)
+    values = spicerun.read_values(tmp_path / "window.txt", ["u_t1", "u_t2", "u_mean"])
+    assert values["u_t1"] == pytest.approx(0.75e-6, abs=5e-9)
+    assert values["u_t2"] == pytest.approx(1.75e-6, abs=5e-9)
+    assert trim_bench.whole_cycles(values, "u", limits) == pytest.approx(3.02, abs=2e-3)

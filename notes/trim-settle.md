@@ -1,0 +1,20 @@
+# Trim search decides before the tap has settled
+
+## Failure
+
+The first trim logic held each code for SETTLE = 10 clock cycles (0.5 us), the plan's budget. The
+divider bench shows a code step settling to 1 mV at the tap in 1.9 us at the trim conditions
+(notes/divider-code-settling.md), and each trial starts with the largest kind of step (from the
+preset code 31). A decision after 0.5 us reads the tap up to about 10 mV low, which is VOUT up
+to 50 mV low: three codes.
+
+## Cause
+
+The divider's settling time (its string resistance against the charge on the tap), not the logic.
+
+## Fix
+
+SETTLE = 40 (2 us at 20 MHz) in rtl/ar_trim.sv, so each decision sees the tap within about 1 mV
+(5 mV at VOUT, under half a step). The search now takes about 20.4 us from reset, not the plan's
+6 us; the trim bench's first transient is sized from the RTL's default (scripts/trim_bench.py). A
+faster divider would give the time back (see the divider note).
