@@ -23,20 +23,22 @@ Xpump vin vout p1 p2 b1n b2n 0 ar_pump
 
 .tran 0.5n 3u
 .save v(p1) v(p2) v(b1n) v(b2n) i(Vout) i(Vin) v(xpump.n4) v(xpump.g4) v(vout) v(xdrv.vg)
-.meas tran iout avg i(Vout) from=2u to=3u
-.meas tran iin avg i(Vin) from=2u to=3u
-.meas tran nov12 trig v(p1) val={vdd/2} fall=50 targ v(p2) val={vdd/2} rise=50
-.meas tran nov21 trig v(p2) val={vdd/2} fall=50 targ v(p1) val={vdd/2} rise=51
-.meas tran b1lead trig v(p1) val={vdd/2} rise=50 targ v(b1n) val={vdd/2} fall=50
-.meas tran b1lag trig v(b1n) val={vdd/2} rise=50 targ v(p1) val={vdd/2} fall=50
-.meas tran b2lead trig v(p2) val={vdd/2} rise=50 targ v(b2n) val={vdd/2} fall=50
-.meas tran b2lag trig v(b2n) val={vdd/2} rise=50 targ v(p2) val={vdd/2} fall=50
-.meas tran n4max max v(xpump.n4) from=2u to=3u
-.meas tran g4min min v(xpump.g4) from=2u to=3u
-.meas tran vgmin min v(xdrv.vg) from=2u to=3u
+.csparam vhalf={vdd/2}
+
 .control
 run
-let iout_ua = -iout*1e6
+meas tran iout avg i(Vout) from=2u to=3u
+meas tran iin avg i(Vin) from=2u to=3u
+meas tran nov12 trig v(p1) val=$&vhalf fall=50 targ v(p2) val=$&vhalf rise=50
+meas tran nov21 trig v(p2) val=$&vhalf fall=50 targ v(p1) val=$&vhalf rise=51
+meas tran b1lead trig v(p1) val=$&vhalf rise=50 targ v(b1n) val=$&vhalf fall=50
+meas tran b1lag trig v(b1n) val=$&vhalf rise=50 targ v(p1) val=$&vhalf fall=50
+meas tran b2lead trig v(p2) val=$&vhalf rise=50 targ v(b2n) val=$&vhalf fall=50
+meas tran b2lag trig v(b2n) val=$&vhalf rise=50 targ v(p2) val=$&vhalf fall=50
+meas tran n4max max v(xpump.n4) from=2u to=3u
+meas tran g4min min v(xpump.g4) from=2u to=3u
+meas tran vgmin min v(xdrv.vg) from=2u to=3u
+let iout_ua = iout*1e6
 let iin_ua = -iin*1e6
 print iout_ua iin_ua
 .endc

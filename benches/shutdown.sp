@@ -25,7 +25,7 @@ Vckb1 ckb_a 0 pulse(0 {vdd} 25n 0.5n 0.5n 24.5n 50n {tstill/50n})
 Vckb2 ckb_s ckb_a pulse(0 {vdd} {tlate+25n} 0.5n 0.5n 24.5n 50n 40)
 Rckb ckb_s ckb 100
 
-.tran 1n {tstop}
+.tran 1n {tstop} 0 10n
 .save v(vout) i(Vin) v(vin_s) v(xdut.xdrv.vg)
 .csparam tlate={tlate} tstop={tstop}
 

@@ -7,8 +7,9 @@ Xenn enb en vss vss sg13_hv_nmos w=1u l=0.5u
 
 * power gate
 * hv header: off current about 400 times below an lv device of the same width
-* 200u: about 60 ohm at VSG = 1.08 V, slow, -20 C, so the rail sags under 20 mV on 300 uA
-Xh vg enb vin vin sg13_hv_pmos w=200u l=0.4u ng=32
+* 400u / 0.8u: about 60 ohm at VSG = 1.08 V, slow, -20 C, so the rail sags under 20 mV on 300 uA;
+* no hv device is drawn at its minimum length, see notes/sim-timestep-too-small.md
+Xh vg enb vin vin sg13_hv_pmos w=400u l=0.8u ng=32
 * reservoir: carries the edge currents of 8 pF of pump capacitance a phase
 Xres vg vss cap_cmim w=104u l=104u
 
@@ -72,8 +73,8 @@ Xe2k e2c e2d vg vss ar_clkdrv_inv wn=20u wp=40u
 Xbo2 e2d b2n vin vss ar_clkdrv_hvinv
 
 * rest state in shutdown: the p outputs are held low
-Xpk1 p1 enb vss vss sg13_hv_nmos w=1u l=0.45u
-Xpk2 p2 enb vss vss sg13_hv_nmos w=1u l=0.45u
+Xpk1 p1 enb vss vss sg13_hv_nmos w=1.3u l=0.6u
+Xpk2 p2 enb vss vss sg13_hv_nmos w=1.3u l=0.6u
 
 * wire loads
 Xwp1 p1 vss cparasitic c=40f
@@ -114,8 +115,8 @@ Xfp q g s vdd sg13_lv_pmos w=0.15u l=0.13u
 
 * boost output stage on the ungated supply: its input is the inverse of e and falls with the
 * gated rail, so b rests high
-* hv devices keep its off current in shutdown near 1 nA; 60u pulls 3.5 pF of boost load in 0.3 ns
+* hv devices keep its off current in shutdown near 1 nA; 80u / 0.6u pulls 3.5 pF of boost load in 0.3 ns
 .subckt ar_clkdrv_hvinv a y vin vss
-Xp y a vin vin sg13_hv_pmos w=120u l=0.4u ng=12
-Xn y a vss vss sg13_hv_nmos w=60u l=0.45u ng=6
+Xp y a vin vin sg13_hv_pmos w=150u l=0.5u ng=12
+Xn y a vss vss sg13_hv_nmos w=80u l=0.6u ng=6
 .ends ar_clkdrv_hvinv

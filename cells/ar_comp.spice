@@ -3,7 +3,7 @@
 * enable foot
 * Every nmos source returns through this switch, so en = 0 cuts the bias, the tail and the gain
 * stage at once. Thick oxide leaks about 100 times less than sg13_lv.
-xmf vs en vss vss sg13_hv_nmos w=2u l=0.45u
+xmf vs en vss vss sg13_hv_nmos w=2.7u l=0.6u
 
 * bias, about 0.3 uA at typical, set by the resistor
 xrb vin nb vss rhigh w=0.5u l=101u b=9
@@ -45,8 +45,8 @@ xm11 s2 c vs vss sg13_lv_nmos w=0.3u l=0.5u
 xmpu s2 en vin vin sg13_lv_pmos w=0.3u l=0.13u
 
 * output inverter, thick oxide for its off leakage
-xmon out s2 vss vss sg13_hv_nmos w=0.3u l=0.45u
-xmop out s2 vin vin sg13_hv_pmos w=0.6u l=0.4u
+xmon out s2 vss vss sg13_hv_nmos w=0.4u l=0.6u
+xmop out s2 vin vin sg13_hv_pmos w=0.75u l=0.5u
 
 * wire loads
 xwa a vss cparasitic c=1f

@@ -178,9 +178,9 @@ xm30a md0 qb4 tap vss sg13_lv_nmos w=0.5u l=0.5u
 xm30b md1 q4 tap vss sg13_lv_nmos w=0.5u l=0.5u
 
 * enable inverter and select supply header, thick oxide for their off leakage
-xmei enb en vss vss sg13_hv_nmos w=0.5u l=0.45u
-xmep enb en vin vin sg13_hv_pmos w=1u l=0.4u
-xmh vsel enb vin vin sg13_hv_pmos w=2u l=0.4u
+xmei enb en vss vss sg13_hv_nmos w=0.7u l=0.6u
+xmep enb en vin vin sg13_hv_pmos w=1.25u l=0.5u
+xmh vsel enb vin vin sg13_hv_pmos w=2.5u l=0.5u
 
 * code select, code = test ? sar : trim
 xit testb test vsel vss ar_divider_inv
@@ -205,8 +205,23 @@ xs4b nt4 testb trim4 vsel vss ar_divider_nand2
 xs4c q4 ns4 nt4 vsel vss ar_divider_nand2
 xi4 qb4 q4 vsel vss ar_divider_inv
 
+* unburned trim pins read code 0, the lowest vout (second review, case 3): a half keeper on each
+* pin, an inverter on vsel driving a weak nmos to vss. A pin at 0 turns its keeper on and stays at 0;
+* a fuse driving 1 overpowers it (about 5 uA at full gate, l = 4 um) and turns it off, so no static
+* current flows at any code; vsel = 0 in shutdown, so the keepers are off there too
+xk0 kb0 trim0 vsel vss ar_divider_inv
+xmk0 trim0 kb0 vss vss sg13_lv_nmos w=0.15u l=4u
+xk1 kb1 trim1 vsel vss ar_divider_inv
+xmk1 trim1 kb1 vss vss sg13_lv_nmos w=0.15u l=4u
+xk2 kb2 trim2 vsel vss ar_divider_inv
+xmk2 trim2 kb2 vss vss sg13_lv_nmos w=0.15u l=4u
+xk3 kb3 trim3 vsel vss ar_divider_inv
+xmk3 trim3 kb3 vss vss sg13_lv_nmos w=0.15u l=4u
+xk4 kb4 trim4 vsel vss ar_divider_inv
+xmk4 trim4 kb4 vss vss sg13_lv_nmos w=0.15u l=4u
+
 * vout discharge while en = 0, 100 pF from 3 V to 0.1 V in about 6 us at slow
-xmd vout enb vss vss sg13_hv_nmos w=2u l=0.45u
+xmd vout enb vss vss sg13_hv_nmos w=2.7u l=0.6u
 
 * wire loads
 xwvout vout vss cparasitic c=5f

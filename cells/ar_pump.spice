@@ -28,15 +28,16 @@ Xs4 n4 vout g4 b2n n4 vss ar_pump_switch
 * one transfer switch with its own n-well, boost capacitor and keeper
 * lo is the terminal that is high while the switch conducts, hi the one above it at rest
 .subckt ar_pump_switch lo hi g b kg vss
-* 60u / 0.4u: about 1 kohm at VSG 1.2 V (typical), so a 4 pF stage settles within the 20 ns
-* window; wider switches gained nothing at slow, -20 C, where the gate drive is short
-Xsw lo g hi well sg13_hv_pmos w=60u l=0.4u ng=10
+* 75u / 0.5u: about 1 kohm at VSG 1.2 V (typical), so a 4 pF stage settles within the 20 ns
+* window; wider switches gained nothing at slow, -20 C, where the gate drive is short. L is above
+* the hv minimum of 0.4u, where the kit's model stops transients (notes/sim-timestep-too-small.md)
+Xsw lo g hi well sg13_hv_pmos w=75u l=0.5u ng=10
 * well to the higher terminal
-Xwa lo hi well well sg13_hv_pmos w=2u l=0.4u
-Xwb hi lo well well sg13_hv_pmos w=2u l=0.4u
+Xwa lo hi well well sg13_hv_pmos w=2.5u l=0.5u
+Xwb hi lo well well sg13_hv_pmos w=2.5u l=0.5u
 * keeper: ties g to hi while kg is low, so g follows hi down when hi's clock falls and the
 * boost starts from hi; kg rises before b falls, so the keeper takes no charge from the window
-Xkp hi kg g well sg13_hv_pmos w=20u l=0.4u ng=2
+Xkp hi kg g well sg13_hv_pmos w=25u l=0.5u ng=2
 * 1 Mohm defines g where lo and hi are equal and the switched keeper is off; it takes
 * about 20 fC, under 20 mV, from a 20 ns boost window
 Xrk g well vss rhigh w=0.5u l=368u

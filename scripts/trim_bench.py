@@ -48,7 +48,7 @@ TRIMMED = (CODE_STEP + 3.5e-6, STOP - 1.2e-6, STOP)
 TESTER_TOLERANCE = 0.01     # V: the tester must hold VOUT this close to 3.00 V in the search
 LEVEL_TOLERANCE = 0.1       # share of VLOGIC: a sar pin further from its level is no logic level
 
-SEARCH_NAMES = ["trim_done", "code", "tester_vout", "s0", "s1", "s2", "s3", "s4"]
+SEARCH_NAMES = ["search_done", "code", "tester_vout", "s0", "s1", "s2", "s3", "s4"]
 FIGURE_NAMES = ["u_t1", "u_t2", "u_mean", "t_t1", "t_t2", "t_mean", "test_high"]
 ALLOWED_LATE = re.compile(r"(?i)mismatched xspice/co-simulator (input|output) counts")
 
@@ -99,16 +99,18 @@ def control(vdd, temp, vlogic, settle):
     lines = [
         "set numdgt=8",
         f"option temp={number(TRIM_TEMP)}",
-        f"tran 1n {number(search_time(settle))}",
-        "let k_end = length(time) - 1",
+        f"tran 1n {number(search_time(settle))} 0 5n",
     ]
+    # read 0.1 us before the end: meas gives scalars, which print writes as name = value
+    read_at = number(search_time(settle) - 0.1e-6)
     for k in range(5):
-        lines.append(f"let s{k} = v(sar{k})[k_end]")
+        lines.append(f"meas tran s{k} find v(sar{k}) at={read_at}")
         lines.append(f"let bit{k} = s{k} gt {number(vlogic / 2)}")
     lines += [
         "let code = bit0 + 2*bit1 + 4*bit2 + 8*bit3 + 16*bit4",
-        f"let trim_done = v(done)[k_end] gt {number(vlogic / 2)}",
-        "let tester_vout = v(vout)[k_end]",
+        f"meas tran done_v find v(done) at={read_at}",
+        f"let search_done = done_v gt {number(vlogic / 2)}",
+        f"meas tran tester_vout find v(vout) at={read_at}",
         f"print {' '.join(SEARCH_NAMES)} > {SEARCH}",
         # the corner: VIN, en, test low, the relay opening, code 16 then the found code
         f"alter @vin[pwl] = [ 0 0 0.2u {number(vdd)} ]",
@@ -143,7 +145,7 @@ def decode(search, vlogic):
         code |= bit << k
     if search["code"] != code:
         raise SpiceError(f"ngspice held code {search['code']:g}, but the sar pins read {code}")
-    if search["trim_done"] != 1:
+    if search["search_done"] != 1:
         raise SpiceError("the search did not raise done")
     if abs(search["tester_vout"] - TARGET) > TESTER_TOLERANCE:
         raise SpiceError(f"the tester held VOUT at {search['tester_vout']:.4f} V, not {TARGET:.2f} V")

@@ -16,7 +16,7 @@ VLOGIC = 1.2
 
 def search(pins, **changed):
     """The search file's values for a clean code, with some values changed."""
-    values = {"trim_done": 1.0, "code": float(pins), "tester_vout": 3.0004}
+    values = {"search_done": 1.0, "code": float(pins), "tester_vout": 3.0004}
     for k in range(5):
         values[f"s{k}"] = VLOGIC * ((pins >> k) & 1)
     values.update(changed)
@@ -58,7 +58,7 @@ def test_decode_refuses_a_code_that_ngspice_read_otherwise():
 
 def test_decode_refuses_no_done_and_a_loose_tester():
     with pytest.raises(SpiceError, match="done"):
-        trim_bench.decode(search(5, trim_done=0.0), VLOGIC)
+        trim_bench.decode(search(5, search_done=0.0), VLOGIC)
     with pytest.raises(SpiceError, match="tester"):
         trim_bench.decode(search(5, tester_vout=2.95), VLOGIC)
 
@@ -112,7 +112,7 @@ def test_search_files_with_a_missing_or_garbled_value_fail(tmp_path):
     path.write_text("".join(f"{name} = 1\n" for name in names) + "code = nan\n")
     with pytest.raises(SpiceError):
         spicerun.read_values(path, names)
-    path.write_text("trim_done = 1\ncode is 3\n")
+    path.write_text("search_done = 1\ncode is 3\n")
     with pytest.raises(SpiceError, match="not 'name = number'"):
         spicerun.read_values(path, names)
 
