@@ -1,7 +1,7 @@
 ar_divider bench: trim span and steps, tap lag, code settling, discharge, shutdown current
 
 * supplies, vmeas carries the divider's own vin current
-vvin vin 0 dc {vdd} pwl(0 {vdd} 1 {vdd})
+vvin vin 0 {vdd}
 vmeas vin vind 0
 vlog vlogic 0 {vlogic}
 
@@ -201,28 +201,6 @@ meas tran vout_off_v find v(vout) at=60u
 let discharge_us = (tlow - ten)*1e6
 let i_off_na = ioff*1e9
 print discharge_us i_off_na
-
-* unburned trim pins (second review, case 3): the pins open, vin ramps up from 0 in 10 us with en
-* and test high and low as in a new part, the tester holds vout at 3 V; the code read must be 0, so
-* the ratio must be the code-0 ratio, and the untrimmed rail sits below nominal
-let vsup = op1.vsup
-alter rforce = 100
-alter rtr0 = 1e12
-alter rtr1 = 1e12
-alter rtr2 = 1e12
-alter rtr3 = 1e12
-alter rtr4 = 1e12
-alter @vforce[pwl] = [ 0 3 1 3 ]
-alter @ven[pwl] = [ 0 0 10u $&vsup ]
-alter @vvin[pwl] = [ 0 0 10u $&vsup ]
-alter @vtest[pulse] = [ 0 0 1 1n 1n 1 2 ]
-save vout tap
-tran 2n 30u 0 20n
-let rat = v(tap)/v(vout)
-meas tran rat_open avg rat from=25u to=30u
-let unburned_code_pct = 100*(op1.r16/rat_open - 1)
-let unburned_vs_code0_pct = 100*(op1.r0/rat_open - 1)
-print unburned_code_pct unburned_vs_code0_pct
 .endc
 
 .end

@@ -2,38 +2,40 @@
 
 ## Failure
 
-top_reg, startup, eff, shutdown, stress and trim at typ_1p20V_27C (schematic) stopped at random
-points between 1 and 12 us with "Timestep too small ... trouble with node vref". The same deck
-stopped at a different time whenever anything in the netlist changed, even a recompiled copy of
-the kit's model with one print statement added.
+Whole-circuit benches (top_reg, startup, eff, shutdown, stress, trim) and once the divider bench
+stop at random points with "Timestep too small ... trouble with node vref" (or ck, vout). The
+first full sign-off run (schematic, 3 corners, 8 trim samples) finished only top_reg, trim and
+stress at typical, one trim sample, and the block benches; 16 whole-circuit runs stopped between
+0.2 and 30 us. The same deck stops at the same time on every run, and at another time as soon as
+anything in the netlist changes.
 
 ## Cause
 
-The solution becomes NaN: with `set ngdebug`, ngspice reports "non-convergence, node ck is nan"
-for the first node of the list, and every node after it is NaN too. The node named in the error
-is only the first one in the list. Runs with one part changed at a time (typical, same stimulus)
-narrowed it down:
+With `set ngdebug`, ngspice reports "non-convergence, node ck is nan": the solution is NaN, and
+the node named in the error is only the first of the list. A diagnostic copy of the kit's PSP 103.6
+Verilog-A source, compiled with OpenVAF outside the project with a print added whenever a terminal
+lies beyond 8 V, showed where it starts: at clock edges and at en and cmp edges, the first Newton
+iterates put nodes of the clock driver's inverter chains at tens to thousands of volts, with signs
+alternating along the chain. PSP has no voltage limiting, so the gate-tunnelling and junction
+currents overflow at such biases and the iterate becomes NaN. Once it has, every retry at a
+smaller step fails too, down to 1e-21 s. Most such iterates recover; a fraction do not.
 
-| change | first stop |
+Tried on the failing decks (typical unless stated), each with the first stop it gave:
+
+| change | result |
 |---|---|
-| none (clock driver and pump, cmp from a pulse source) | 17.3 us |
-| every rhigh a linear resistor, or every cap_cmim an ideal capacitor, or no level shifter | 3.3 to 5.4 us (top_reg) |
-| no pump at all, clock driver only | 6.6 us |
-| clock driver without its reservoir capacitor | 0.34 us |
-| header as a 1 ohm resistor | none in 100 us |
-| header sg13_hv_pmos at 0.8 um instead of 0.4 um | none in 30 us |
-| every sg13_hv_pmos at 0.5 um or more (top_reg, eff) | none |
-| and every sg13_hv_nmos at 0.6 um (startup at VIN 1.08 V) | none |
-
-Simulator settings only moved the stop: KLU, trap, `maxord=1` or 2, `trtol=1` or 3, `itl4=100`,
-`pivrel=1e-2`, `gmin=1e-10`, `rshunt=1e10`, `reltol` from 1e-4 to 1e-2, `abstol=1e-9 vntol=1e-4`,
-`cshunt`, and a largest step of 0.5 or 0.7 ns all stopped somewhere. The kit's PSP 103.6 model at
-the minimum lengths of sg13_hv (0.4 um PMOS, 0.45 um NMOS) is the part that produces the NaN.
+| options: KLU, trap, `maxord=1` or 2, `trtol=1` or 3, `itl4` 3 to 100, `pivrel=1e-2`, `gmin=1e-10`, `rshunt=1e10`, no `rshunt`, `reltol` 1e-4 to 1e-2, `abstol=1e-9 vntol=1e-4`, `vntol=1e-3`, `cshunt`, `nodedamping`, `newtrunc`, largest step 0.5 or 0.7 ns | every one stops somewhere (0.3 to 12 us) |
+| every rhigh as a linear resistor, every cap_cmim as an ideal capacitor, no level shifter | stops at 3.3 to 5.4 us |
+| clock driver alone, cmp from a pulse source | stops at 6.6 us |
+| the same with its header replaced by 1 ohm, or by an sg13_hv PMOS of 0.8 um | no stop in 100 us and 30 us |
+| every sg13_hv PMOS at 0.5 um or more, every sg13_hv NMOS at 0.6 um | top_reg finished at typical; eff, startup, stress and trim still stop at other corners |
+| clock edges of 1 ns instead of 0.5 ns | stops at 0.43 us |
 
 ## Fix
 
-No sg13_hv device is drawn at its minimum length: PMOS at 0.5 um (the header at 0.8 um), NMOS at
-0.6 um, with the widths scaled to keep each device's resistance. The configuration's [spice]
-options are `reltol=3e-3 method=gear rshunt=1e12`. The shunt puts 1 pA/V from every node to
-ground. It adds to the shutdown current (a few hundred nodes at up to 3.8 V: at most about 1 nA
-against 100 nA), so it makes that figure pessimistic, and to nothing else that the rows measure.
+Not found. No sg13_hv device is drawn at its minimum length any more (PMOS 0.5 um, header 0.8 um,
+NMOS 0.6 um, widths scaled to keep each device's resistance), which made top_reg finish at
+typical; the [[spec]] options are `reltol=3e-3 method=gear rshunt=1e12`. The shunt puts 1 pA/V
+from every node to ground, which adds at most about 1 nA to the shutdown current against 100 nA.
+Each row that has no figure at a corner because its run stopped stands in signoff/pending with
+that reason, and the open item simulator_nan keeps the problem itself on the list.
