@@ -101,7 +101,8 @@ Wall time of `signoff sim signoff/adaptrail.toml BENCH --corner typ_1p20V_27C` o
 | comp | 13 s | pump | 35 s |
 
 The full sign-off run took 1835 s, of which the last 12 minutes waited on one trim sample that ran
-into the 30-minute limit; the trim bench now stops a run after 12 minutes.
+into the 30-minute limit; the trim bench now stops a run after 12 minutes. .ci/run on a clean
+clone with an empty HOME then took 1140 s (19 minutes) and ended SIGNOFF OPEN.
 
 ## Open items
 
