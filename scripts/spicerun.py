@@ -121,10 +121,17 @@ def icarus_files(deck, seen=()):
     return found
 
 
-def run(deck, log=None, folder=None):
-    """Run ngspice in batch mode in the folder (default: the deck's). Returns the log's text; any
-    error line or exit code raises SpiceError. The folder matters to d_cosim, which opens its
-    simulation files relative to ngspice's working folder."""
+def check_errors(text, log):
+    """Any error line of an ngspice log raises SpiceError."""
+    errors = [line.strip() for line in text.splitlines() if ERROR_LINE.search(line)]
+    if errors:
+        raise SpiceError(f"ngspice: {errors[0]} (see {log})")
+
+
+def run(deck, log=None, folder=None, check=check_errors):
+    """Run ngspice in batch mode in the folder (default: the deck's). Returns the log's text; the
+    check (by default: any error line) and a non-zero exit code raise SpiceError. The folder
+    matters to d_cosim, which opens its simulation files relative to ngspice's working folder."""
     deck = existing(deck, "deck").resolve()
     folder = Path(folder or deck.parent)
     # ngspice can hang, rather than fail, when Icarus finds no design
@@ -136,9 +143,7 @@ def run(deck, log=None, folder=None):
         done = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, stdout=out, stderr=subprocess.STDOUT,
                               stdin=subprocess.DEVNULL, env=environment)
     text = log.read_text(errors="replace")
-    errors = [line.strip() for line in text.splitlines() if ERROR_LINE.search(line)]
-    if errors:
-        raise SpiceError(f"ngspice: {errors[0]} (see {log})")
+    check(text, log)
     if done.returncode:
         raise SpiceError(f"ngspice exited with code {done.returncode} (see {log})")
     return text

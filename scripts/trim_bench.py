@@ -15,7 +15,6 @@ allowed; the script checks that test was low.
 
 Prints vout_trimmed_v, untrimmed_err_pct and code.
 """
-import os
 import re
 import subprocess
 import sys
@@ -33,7 +32,6 @@ SEARCH = "trim_search.txt"
 FIGURES = "trim_figures.txt"
 
 TRIM_TEMP = 27.0
-TRIM_VIN = 1.20
 NOMINAL_CODE = 16
 TARGET = 3.00
 CLOCK = 50e-9
@@ -86,12 +84,6 @@ def window(prefix, limits, half):
         f"meas tran {prefix}_t2 when v(cmp)={number(half)} rise=1 td=$&{prefix}_late",
         f"meas tran {prefix}_mean avg v(vout) from=$&{prefix}_t1 to=$&{prefix}_t2",
     ]
-
-
-def pin_wave(first, second, vdd):
-    """A fuse pin: VIN's ramp, the first bit until CODE_STEP, then the second."""
-    a, b = number(first * vdd), number(second * vdd)
-    return f"[ 0 0 0.2u {a} {number(CODE_STEP)} {a} {number(CODE_STEP + 1e-9)} {b} ]"
 
 
 def control(vdd, temp, vlogic, settle):
@@ -171,7 +163,7 @@ def figures(search, values, vlogic):
     return {"vout_trimmed_v": trimmed, "untrimmed_err_pct": (untrimmed - TARGET) / TARGET * 100, "code": code}
 
 
-def check_log(text):
+def check_log(text, log=None):
     """Errors in the log. The co-simulator's count warnings are allowed only in the second
     transient, after its 'Doing analysis' line."""
     starts = [match.start() for match in re.finditer(r"Doing analysis at TEMP", text)]
@@ -192,15 +184,8 @@ def run(folder, vdd, temp, vlogic, header=None, netlist=None):
     for name in (SEARCH, FIGURES):
         (folder / name).unlink(missing_ok=True)
     deck = spicerun.write_deck(folder / "trim_run.sp", title, body, control(vdd, temp, vlogic, settle), header, netlist)
-    log = folder / "trim_run.log"
     spicerun.existing(folder / DESIGN, "the Icarus design")
-    with open(log, "w") as out:
-        done = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, stdout=out, stderr=subprocess.STDOUT,
-                              stdin=subprocess.DEVNULL, env=dict(os.environ, OMP_NUM_THREADS="1"))
-    text = log.read_text(errors="replace")
-    check_log(text)
-    if done.returncode:
-        raise SpiceError(f"ngspice exited with code {done.returncode} (see {log})")
+    text = spicerun.run(deck, folder / "trim_run.log", folder, check=check_log)
     temps = [float(value) for value in re.findall(r"Doing analysis at TEMP = (\S+)", text)]
     if abs(temps[0] - TRIM_TEMP) > 0.01 or abs(temps[1] - temp) > 0.01:
         raise SpiceError(f"ngspice ran at {temps} C, not [{TRIM_TEMP}, {temp}]")
