@@ -4,7 +4,8 @@ The search runs at 27 C and VIN 1.20 V in test mode: the tester holds VOUT at 3.
 rtl/ar_trim.sv (Icarus, through d_cosim) searches the code, which is read from the sar pins. The
 regulation runs in a second ngspice at the corner's VIN and temperature, with the found code on
 the fuse pins: the tester's relay opens at 0.5 us, the rail regulates at the found code (the
-trimmed VOUT) and from CODE_STEP at the nominal code 16 (the untrimmed error). Both decks include
+trimmed VOUT over one whole limit cycle), then at the nominal code 16 (the untrimmed error over
+one more); ngspice pauses at each edge of cmp, so each window ends with its cycle. Both decks include
 the same header, whose fixed seed gives the same mismatch draw, so a sample is trimmed and
 measured as one part.
 
@@ -12,7 +13,8 @@ The regulation runs without the co-simulator: a second start of Icarus in one ng
 (the two transients of one deck) left three of eleven runs waiting on each other's threads for
 good, and d_cosim held the sar pins at 0 in the second transient anyway.
 
-Prints vout_trimmed_v, untrimmed_err_pct, code and regulation_retries.
+Prints vout_trimmed_v, untrimmed_err_pct, code, regulation_retries, trimmed_cycle_us (the
+trimmed cycle's length) and regulation_end_us (the simulated length of the regulation).
 """
 import re
 import subprocess
@@ -36,8 +38,6 @@ TARGET = 3.00
 CLOCK = 50e-9
 RESET_END = 0.5e-6          # the stimulus releases rst_n here
 RELAY_OPEN = 0.5e-6         # regulation: the tester lets go of VOUT
-CODE_STEP = 4.6e-6          # regulation: the found code until here, then code 16
-STOP = 8.7e-6               # end of the regulation
 # largest step of the regulation transient: a larger one lets a Newton iterate of the kit's PSP
 # model diverge at a comparator or clock edge and the run stop (kit notes, timestep too small)
 MAX_STEP = 0.1e-9
@@ -50,21 +50,25 @@ RETRY_STEPS = (0.07e-9, 0.05e-9)
 SEARCH_STEP = 0.5e-9
 WAKE_TRAIN = (0.29e-6, 0.6e-6, 50e-12)
 READ_BEFORE = 5e-9          # sar holds the code a clock cycle before done rises
-# (start, end): one whole limit cycle, from the first rise of cmp after start to the second,
-# which must come before end. A cycle takes 0.5 to 1.2 us at 10 uA (1.15 us in a mismatch sample)
-# the tap settles for about 1.5 us after the wake, so the first bursts after the relay opens
-# reach about 90 mV below the threshold
-TRIMMED = (2.0e-6, CODE_STEP)
-# code 16 lies up to about 4 % from the found code: at 10 uA the load alone takes VOUT down
-# 120 mV in 1.2 us
-UNTRIMMED = (CODE_STEP + 1.5e-6, STOP)
+# The regulation measures one whole limit cycle at the found code and one at code 16, each from
+# the first rise of cmp after its start to the second. ngspice pauses at each edge of cmp (stop
+# when, then resume), so each window ends with its cycle, however long: cycles took 0.5 to
+# 1.15 us at 10 uA, and 2.2 us in one mismatch sample (notes/trim-sample8-long-cycle.md).
+# The tap settles for about 1.5 us after the wake, so the first bursts after the relay opens
+# reach about 90 mV below the threshold: the trimmed window starts at TRIMMED_FROM.
+TRIMMED_FROM = 2.0e-6
+# code 16 follows the trimmed cycle at once; a step of a few codes settles at the tap to about
+# 1 mV (5 mV at VOUT) in 1 us (notes/divider-code-settling.md), and then the untrimmed window starts
+CODE_SETTLE = 1.0e-6
+# the longest regulation: a window whose second rise has not come by then fails the run
+STOP = 16e-6
 TESTER_TOLERANCE = 0.01     # V: the tester must hold VOUT this close to 3.00 V in the search
 LEVEL_TOLERANCE = 0.1       # share of VLOGIC: a sar pin further from its level is no logic level
 
 SAVED = ["vout", "cmp", "test", "done", "sar0", "sar1", "sar2", "sar3", "sar4"]
 REGULATION_SAVED = ["vout", "cmp", "test"]
 SEARCH_NAMES = ["search_done", "code", "tester_vout", "s0", "s1", "s2", "s3", "s4"]
-FIGURE_NAMES = ["u_t1", "u_t2", "u_mean", "t_t1", "t_t2", "t_mean", "test_high"]
+FIGURE_NAMES = ["t_from", "t_t1", "t_t2", "t_mean", "u_from", "u_t1", "u_t2", "u_mean", "test_high"]
 
 
 def settle_cycles(source):
@@ -101,14 +105,36 @@ def number(value):
     return f"{value:.6g}"
 
 
-def window(prefix, limits, half):
-    start, _ = limits
+def window(prefix, half):
+    """Mean VOUT over one whole limit cycle from {prefix}_from: first to second rise of cmp."""
     return [
-        f"let {prefix}_from = {number(start)}",
         f"meas tran {prefix}_t1 when v(cmp)={number(half)} rise=1 td=$&{prefix}_from",
         f"meas tran {prefix}_t2 when v(cmp)={number(half)} rise=2 td=$&{prefix}_from",
         f"meas tran {prefix}_mean avg v(vout) from=$&{prefix}_t1 to=$&{prefix}_t2",
     ]
+
+
+LAST = "[length(time) - 1]"
+
+
+def resume_until(condition, holds):
+    """Resume the paused transient until condition; ok stays 1 only where the run paused there
+    (holds is true at its last point) and has not reached STOP, whose end a resume would restart."""
+    return [
+        "if ok",
+        "delete all",
+        f"stop when {condition}",
+        "resume",
+        f"let ok = ({holds}) and (time{LAST} lt {number(STOP * (1 - 1e-6))})",
+        "end",
+    ]
+
+
+def one_cycle(half):
+    """Pause at the second rise of cmp from here: a fall, a rise, a fall and a rise."""
+    low = [f"v(cmp) < {number(half)}", f"v(cmp){LAST} lt {number(half)}"]
+    high = [f"v(cmp) > {number(half)}", f"v(cmp){LAST} gt {number(half)}"]
+    return [*resume_until(*low), *resume_until(*high), *resume_until(*low), *resume_until(*high)]
 
 
 def search_control(vlogic, settle):
@@ -144,26 +170,46 @@ def search_control(vlogic, settle):
 
 
 def regulation(vdd, temp, fuses, step):
-    """The regulation at the corner: VIN, en, test low, the relay opening, the found code on the
-    fuse pins (fuses, LSB first) and code 16 from CODE_STEP."""
+    """The regulation at the corner: VIN, en, test low, the relay opening and the found code on
+    the fuse pins (fuses, LSB first); one whole limit cycle from TRIMMED_FROM, then code 16 and,
+    CODE_SETTLE later, one whole cycle more."""
+    half = vdd / 2
     lines = [
         f"alter @vin[pwl] = [ 0 0 0.2u {number(vdd)} ]",
         f"alter @ven[pwl] = [ 0 0 0.2u {number(vdd)} ]",
         "alter @vtest[pwl] = [ 0 0 1 0 ]",
         f"alter @vrel[pwl] = [ 0 1 {number(RELAY_OPEN)} 1 {number(RELAY_OPEN + 10e-9)} 0 ]",
-        "alter @vwake_train[pwl] = [ 0 0 1 0 ]",
+    ]
+    lines += [f"alter @vt{k}[pwl] = [ 0 0 0.2u {fuse} ]" for k, fuse in enumerate(fuses)]
+    lines += [
+        f"option temp={number(temp)}",
+        f"stop when time > {number(TRIMMED_FROM)}",
+        f"tran 1n {number(STOP)} 0 {number(step)}",
+        # defined once the transient's plot is the current one, so that print names them plainly
+        f"let t_from = {number(TRIMMED_FROM)}",
+        "let u_from = 0",
+        f"let ok = (time{LAST} gt {number(TRIMMED_FROM)}) and (time{LAST} lt {number(STOP * (1 - 1e-6))})",
+        *one_cycle(half),
+        # code 16 from here, over 1 ns as the fuse pins would switch
+        "if ok",
+        f"let code_at = time{LAST}",
+        "let code_end = code_at + 1n",
+        f"let u_from = code_at + {number(CODE_SETTLE)}",
     ]
     for k, (fuse, nominal) in enumerate(zip(fuses, bits(NOMINAL_CODE))):
-        lines.append(f"alter @vt{k}[pwl] = [ 0 0 0.2u {fuse} {number(CODE_STEP)} {fuse} "
-                     f"{number(CODE_STEP + 1e-9)} {number(nominal * vdd)} ]")
-    return lines + [
-        f"option temp={number(temp)}",
-        f"tran 1n {number(STOP)} 0 {number(step)}",
-        *window("u", UNTRIMMED, vdd / 2),
-        *window("t", TRIMMED, vdd / 2),
-        f"let test_high = vecmax(v(test)) gt {number(vdd / 2)}",
+        lines.append(f"alter @vt{k}[pwl] = [ 0 0 0.2u {fuse} $&code_at {fuse} $&code_end "
+                     f"{number(nominal * vdd)} ]")
+    lines += [
+        "end",
+        *resume_until("time > $&u_from", f"time{LAST} gt u_from"),
+        *one_cycle(half),
+        "delete all",
+        *window("t", half),
+        *window("u", half),
+        f"let test_high = vecmax(v(test)) gt {number(half)}",
         f"print {' '.join(FIGURE_NAMES)} > {FIGURES}",
     ]
+    return lines
 
 
 def regulation_control(vdd, temp, code, step):
@@ -198,13 +244,13 @@ def decode(search, vlogic):
     return code
 
 
-def whole_cycles(values, prefix, limits):
-    """Mean VOUT over one limit cycle, which must close before its end."""
-    start, end = limits
-    first, last = values[f"{prefix}_t1"], values[f"{prefix}_t2"]
-    if not start <= first < last <= end:
-        raise SpiceError(f"the {prefix} window's cycles run from {first:.4g} s to {last:.4g} s, "
-                         f"outside {start:.4g} s to {end:.4g} s")
+def whole_cycles(values, prefix):
+    """Mean VOUT over one limit cycle, which must start after its window's start and close
+    before the end of the regulation."""
+    start, first, last = values[f"{prefix}_from"], values[f"{prefix}_t1"], values[f"{prefix}_t2"]
+    if not 0 < start <= first < last <= STOP:
+        raise SpiceError(f"the {prefix} window's cycle runs from {first:.4g} s to {last:.4g} s, "
+                         f"outside {start:.4g} s to {STOP:.4g} s")
     return values[f"{prefix}_mean"]
 
 
@@ -212,9 +258,14 @@ def figures(search, values, vlogic):
     code = decode(search, vlogic)
     if values["test_high"] != 0:
         raise SpiceError("test was high in the regulation")
-    untrimmed = whole_cycles(values, "u", UNTRIMMED)
-    trimmed = whole_cycles(values, "t", TRIMMED)
-    return {"vout_trimmed_v": trimmed, "untrimmed_err_pct": (untrimmed - TARGET) / TARGET * 100, "code": code}
+    trimmed = whole_cycles(values, "t")
+    if values["u_from"] < values["t_t2"] + CODE_SETTLE * (1 - 1e-6):
+        raise SpiceError(f"the untrimmed window starts at {values['u_from']:.4g} s, less than "
+                         f"{CODE_SETTLE:.2g} s after the trimmed cycle ends at {values['t_t2']:.4g} s")
+    untrimmed = whole_cycles(values, "u")
+    return {"vout_trimmed_v": trimmed, "untrimmed_err_pct": (untrimmed - TARGET) / TARGET * 100,
+            "code": code, "trimmed_cycle_us": (values["t_t2"] - values["t_t1"]) * 1e6,
+            "regulation_end_us": values["u_t2"] * 1e6}
 
 
 def run(folder, vdd, temp, vlogic, header=None, netlist=None):
@@ -222,15 +273,15 @@ def run(folder, vdd, temp, vlogic, header=None, netlist=None):
     settle = settle_cycles(spicerun.existing(RTL, "trim logic").read_text())
     subprocess.run(["iverilog", "-g2012", "-s", "ar_trim", "-o", str(folder / DESIGN), str(RTL)], check=True)
     title, body = spicerun.read_stimulus(STIMULUS)
-    body = [*body, *train(*WAKE_TRAIN)]
     for name in (SEARCH, FIGURES):
         (folder / name).unlink(missing_ok=True)
 
     # search
-    deck = spicerun.write_deck(folder / "trim_run.sp", title, body, search_control(vlogic, settle), header, netlist)
+    deck = spicerun.write_deck(folder / "trim_run.sp", title, [*body, *train(*WAKE_TRAIN)],
+                               search_control(vlogic, settle), header, netlist)
     spicerun.existing(folder / DESIGN, "the Icarus design")
     text = spicerun.run(deck, folder / "trim_run.log", folder)
-    check_temperatures(text, [TRIM_TEMP])
+    check_temperatures(text, TRIM_TEMP)
     search = spicerun.read_values(folder / SEARCH, SEARCH_NAMES)
     code = decode(search, vlogic)
 
@@ -257,14 +308,15 @@ def regulate(folder, title, body, vdd, temp, code, header=None, netlist=None):
             # the sign-off voids a run whose output quotes an ngspice error, so the retry is
             # told by its figure regulation_retries alone
             retries += 1
-    check_temperatures(text, [temp])
+    check_temperatures(text, temp)
     return retries
 
 
-def check_temperatures(text, temps):
+def check_temperatures(text, temp):
+    """Every analysis, and each resume of a paused one, ran at temp."""
     found = [float(value) for value in re.findall(r"Doing analysis at TEMP = (\S+)", text)]
-    if len(found) != len(temps) or any(abs(a - b) > 0.01 for a, b in zip(found, temps)):
-        raise SpiceError(f"ngspice ran at {found} C, not {temps}")
+    if not found or any(abs(value - temp) > 0.01 for value in found):
+        raise SpiceError(f"ngspice ran at {found} C, not {temp} C")
 
 
 def stopped(text):
@@ -289,6 +341,8 @@ def main():
     print(f"untrimmed_err_pct = {found['untrimmed_err_pct']:.3f}")
     print(f"code = {found['code']}")
     print(f"regulation_retries = {found['regulation_retries']}")
+    print(f"trimmed_cycle_us = {found['trimmed_cycle_us']:.3f}")
+    print(f"regulation_end_us = {found['regulation_end_us']:.3f}")
     return 0
 
 

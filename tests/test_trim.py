@@ -25,8 +25,8 @@ def search(pins, **changed):
 
 
 def regulation(untrimmed=3.06, trimmed=3.01, **changed):
-    values = {"t_t1": 2.1e-6, "t_t2": 2.8e-6, "t_mean": trimmed,
-              "u_t1": 6.2e-6, "u_t2": 6.9e-6, "u_mean": untrimmed, "test_high": 0.0}
+    values = {"t_from": 2.0e-6, "t_t1": 2.1e-6, "t_t2": 2.8e-6, "t_mean": trimmed,
+              "u_from": 3.8e-6, "u_t1": 4.2e-6, "u_t2": 4.9e-6, "u_mean": untrimmed, "test_high": 0.0}
     values.update(changed)
     return values
 
@@ -74,10 +74,19 @@ def test_figures_keep_the_sign_of_the_error():
 
 
 def test_figures_refuse_a_window_that_is_not_closed_in_time():
+    # a cycle that starts before its window, ends before it starts or after the regulation
     with pytest.raises(SpiceError, match="window"):
-        trim_bench.figures(search(12), regulation(t_t2=10.5e-6), VLOGIC)
+        trim_bench.figures(search(12), regulation(t_t1=1.9e-6), VLOGIC)
     with pytest.raises(SpiceError, match="window"):
-        trim_bench.figures(search(12), regulation(u_t2=1.5e-6), VLOGIC)
+        trim_bench.figures(search(12), regulation(u_t2=4.1e-6), VLOGIC)
+    with pytest.raises(SpiceError, match="window"):
+        trim_bench.figures(search(12), regulation(u_t2=trim_bench.STOP + 1e-9), VLOGIC)
+    # the untrimmed window must start CODE_SETTLE after the trimmed cycle
+    with pytest.raises(SpiceError, match="untrimmed window starts"):
+        trim_bench.figures(search(12), regulation(u_from=3.5e-6), VLOGIC)
+    found = trim_bench.figures(search(12), regulation(), VLOGIC)
+    assert found["trimmed_cycle_us"] == pytest.approx(0.7)
+    assert found["regulation_end_us"] == pytest.approx(4.9)
 
 
 def test_figures_refuse_test_high_in_the_regulation():
@@ -86,11 +95,16 @@ def test_figures_refuse_test_high_in_the_regulation():
 
 
 def test_temperatures_of_each_run_are_checked():
-    trim_bench.check_temperatures("Doing analysis at TEMP = -20.000000 and TNOM = 27.000000\n", [-20.0])
-    with pytest.raises(SpiceError, match="not"):
-        trim_bench.check_temperatures("Doing analysis at TEMP = 27.000000 and TNOM = 27.000000\n", [-20.0])
-    with pytest.raises(SpiceError, match="not"):
-        trim_bench.check_temperatures("", [27.0])
+    line = "Doing analysis at TEMP = {} and TNOM = 27.000000\n"
+    trim_bench.check_temperatures(line.format("-20.000000"), -20.0)
+    # each resume of a paused transient prints the line again
+    trim_bench.check_temperatures(line.format("-20.000000") * 3, -20.0)
+    with pytest.raises(SpiceError, match="ran at"):
+        trim_bench.check_temperatures(line.format("27.000000"), -20.0)
+    with pytest.raises(SpiceError, match="ran at"):
+        trim_bench.check_temperatures(line.format("-20.000000") * 2 + line.format("27.000000"), -20.0)
+    with pytest.raises(SpiceError, match="ran at"):
+        trim_bench.check_temperatures("", 27.0)
 
 
 def test_regulation_deck_leaves_out_the_cosimulator_and_holds_sar_low():
@@ -122,33 +136,80 @@ def test_search_files_with_a_missing_or_garbled_value_fail(tmp_path):
         spicerun.read_values(path, names)
 
 
-def test_window_averages_whole_cycles_in_ngspice(tmp_path):
-    # cmp rises every 0.5 us from 0.25 us; VOUT ramps from 2.97 V to 3.07 V over each cycle,
-    # starting at the rise, and drops at once: 3.02 V over a whole cycle, but 2.97 V to 3.07 V
-    # over a part of one. The window starts between two rises, so it must wait for the next.
-    rises = [0.25e-6 + 0.5e-6 * n for n in range(8)]
-    points = ["0 3.07"]
+def sawtooth_rail(period, end, low=2.97, high=3.07, first=0.25e-6):
+    """cmp rises every period from first, and VOUT ramps from low to high over each cycle,
+    starting at the rise, and drops at once: (low + high) / 2 over a whole cycle only."""
+    rises = [first + period * n for n in range(int(end / period) + 2)]
+    points = [f"0 {high}"]
     for rise in rises:
-        points += [f"{rise:.6g} 3.07", f"{rise + 1e-9:.6g} 2.97", f"{rise + 0.5e-6 - 1e-9:.6g} 3.07"]
-    limits = (0.3e-6, 4e-6)
-    deck = tmp_path / "window.sp"
-    deck.write_text("\n".join([
-        "window test",
-        "Vcmp cmp 0 pulse(0 1.2 0.25u 1n 1n 0.2u 0.5u)",
+        points += [f"{rise:.6g} {high}", f"{rise + 1e-9:.6g} {low}", f"{rise + period - 1e-9:.6g} {high}"]
+    return [
+        f"Vcmp cmp 0 pulse(0 1.2 {first:.6g} 1n 1n {period * 0.4:.6g} {period:.6g})",
         f"Vout vout 0 pwl({' '.join(points)})",
+    ]
+
+
+def regulation_stand_in(tmp_path, period):
+    """The regulation's control lines on stand-in sources: cmp and VOUT as sawtooth_rail, and the
+    sources that the regulation alters, each into a resistor."""
+    sources = ["vin", "ven", "vtest", "vrel", "vt0", "vt1", "vt2", "vt3", "vt4"]
+    deck = tmp_path / "regulation.sp"
+    deck.write_text("\n".join([
+        "regulation stand-in",
+        *sawtooth_rail(period, trim_bench.STOP),
+        *[f"{name} n{name} 0 pwl(0 0 1 0)\nR{name} n{name} 0 1k" for name in sources],
+        "Vtst test 0 0",
         ".control",
-        "set numdgt=8",
-        "tran 1n 4u",
-        *trim_bench.window("u", limits, 0.6),
-        "print u_t1 u_t2 u_mean > window.txt",
+        # the regulation saves VOUT, cmp and test alone; the fuse pins are read here too
+        *[line + (" nvt0 nvt4" if line.startswith("save ") else "")
+          for line in trim_bench.regulation_control(1.2, 27.0, 19, 1e-9)],
+        "meas tran pin0_before find v(nvt0) at=$&t_t2",
+        "let after = u_from - 0.5u",
+        "meas tran pin0_after find v(nvt0) at=$&after",
+        "meas tran pin4_after find v(nvt4) at=$&after",
+        "print pin0_before pin0_after pin4_after > pins.txt",
         ".endc",
         ".end",
     ]) + "\n")
-    subprocess.run(["ngspice", "-b", str(deck)], cwd=tmp_path, check=True, capture_output=True)
-    values = spicerun.read_values(tmp_path / "window.txt", ["u_t1", "u_t2", "u_mean"])
-    assert values["u_t1"] == pytest.approx(0.75e-6, abs=5e-9)
-    assert values["u_t2"] == pytest.approx(1.25e-6, abs=5e-9)
-    assert trim_bench.whole_cycles(values, "u", limits) == pytest.approx(3.02, abs=2e-3)
+    done = subprocess.run(["ngspice", "-b", str(deck)], cwd=tmp_path, capture_output=True, text=True)
+    assert done.returncode == 0, done.stdout + done.stderr
+    spicerun.check_errors(done.stdout + done.stderr, deck)
+    trim_bench.check_temperatures(done.stdout + done.stderr, 27.0)
+    values = spicerun.read_values(tmp_path / trim_bench.FIGURES, trim_bench.FIGURE_NAMES)
+    return values, spicerun.read_values(tmp_path / "pins.txt", ["pin0_before", "pin0_after", "pin4_after"])
+
+
+def test_regulation_pauses_close_each_window_with_its_cycle(tmp_path):
+    values, pins = regulation_stand_in(tmp_path, 0.5e-6)
+    # from 2 us the next rises are at 2.25 and 2.75 us; code 16 there, and from 3.75 us the
+    # window waits for the rises at 4.25 and 4.75 us
+    assert values["t_t1"] == pytest.approx(2.25e-6, abs=5e-9)
+    assert values["t_t2"] == pytest.approx(2.75e-6, abs=5e-9)
+    assert values["u_from"] == pytest.approx(2.75e-6 + trim_bench.CODE_SETTLE, abs=5e-9)
+    assert values["u_t1"] == pytest.approx(4.25e-6, abs=5e-9)
+    assert values["u_t2"] == pytest.approx(4.75e-6, abs=5e-9)
+    assert trim_bench.whole_cycles(values, "t") == pytest.approx(3.02, abs=2e-3)
+    assert trim_bench.whole_cycles(values, "u") == pytest.approx(3.02, abs=2e-3)
+    # code 19 (pins 0, 1 and 4) before the code step, code 16 (pin 4 alone) after it
+    assert pins["pin0_before"] == pytest.approx(1.2, abs=1e-3)
+    assert pins["pin0_after"] == pytest.approx(0.0, abs=1e-3)
+    assert pins["pin4_after"] == pytest.approx(1.2, abs=1e-3)
+
+
+def test_regulation_waits_for_a_long_cycle(tmp_path):
+    # a 2.2 us cycle, as in mismatch sample 8: rises at 2.45 and 4.65 us, then 8.85 and 11.05 us
+    values, _ = regulation_stand_in(tmp_path, 2.2e-6)
+    assert values["t_t1"] == pytest.approx(2.45e-6, abs=5e-9)
+    assert values["t_t2"] == pytest.approx(4.65e-6, abs=5e-9)
+    assert values["u_t1"] == pytest.approx(6.85e-6, abs=5e-9)
+    assert values["u_t2"] == pytest.approx(9.05e-6, abs=5e-9)
+    assert trim_bench.whole_cycles(values, "u") == pytest.approx(3.02, abs=2e-3)
+
+
+def test_regulation_that_never_closes_its_window_fails(tmp_path):
+    # cmp rises once every 20 us: the second rise never comes before STOP
+    with pytest.raises((AssertionError, SpiceError)):
+        regulation_stand_in(tmp_path, 20e-6)
 
 
 def test_wake_train_holds_its_spacing_over_its_span():
@@ -181,9 +242,12 @@ def test_retry_runs_the_found_code_then_code_16_at_the_shorter_step():
     lines = trim_bench.regulation_control(1.08, -20.0, 19, trim_bench.RETRY_STEPS[0])
     fuse_lines = [line for line in lines if re.match(r"alter @vt\d", line)]
     # 19 = 10011: pins 0, 1 and 4 high, then code 16 (pin 4 alone) from the code step
-    assert fuse_lines[0] == "alter @vt0[pwl] = [ 0 0 0.2u 1.08 4.6e-06 1.08 4.601e-06 0 ]"
-    assert fuse_lines[2] == "alter @vt2[pwl] = [ 0 0 0.2u 0 4.6e-06 0 4.601e-06 0 ]"
-    assert fuse_lines[4] == "alter @vt4[pwl] = [ 0 0 0.2u 1.08 4.6e-06 1.08 4.601e-06 1.08 ]"
+    assert fuse_lines[0] == "alter @vt0[pwl] = [ 0 0 0.2u 1.08 ]"
+    assert fuse_lines[2] == "alter @vt2[pwl] = [ 0 0 0.2u 0 ]"
+    assert fuse_lines[4] == "alter @vt4[pwl] = [ 0 0 0.2u 1.08 ]"
+    assert fuse_lines[5] == "alter @vt0[pwl] = [ 0 0 0.2u 1.08 $&code_at 1.08 $&code_end 0 ]"
+    assert fuse_lines[7] == "alter @vt2[pwl] = [ 0 0 0.2u 0 $&code_at 0 $&code_end 0 ]"
+    assert fuse_lines[9] == "alter @vt4[pwl] = [ 0 0 0.2u 1.08 $&code_at 1.08 $&code_end 1.08 ]"
     assert "option temp=-20" in lines
-    assert "tran 1n 8.7e-06 0 7e-11" in lines
+    assert "tran 1n 1.6e-05 0 7e-11" in lines
     assert trim_bench.MAX_STEP > trim_bench.RETRY_STEPS[0] > trim_bench.RETRY_STEPS[1]

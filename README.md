@@ -58,9 +58,9 @@ clone of the commit of that time (pump, clock driver and every bench as now, exc
 bench, see below); "bench run" is `signoff sim signoff/adaptrail.toml BENCH` of the same evening.
 The CI run failed on the trim rows alone: three trim runs hung in their regulation (notes on the
 co-simulator's second start), one stopped and two closed a window too late. The trim bench was
-changed after it, so its figures come from `signoff sim signoff/adaptrail.toml trim` on the final
-trim bench (2026-12-25, 01:03): three corners and eight samples, search and regulation in two
-processes.
+changed after it, so its figures come from `signoff sim signoff/adaptrail.toml trim` on the trim
+bench as now (2026-12-25, 03:10): three corners and eight samples, search and regulation in two
+processes, each regulation window closed at its cycle's second rise of cmp.
 
 | row | limit | typ_1p20V_27C | slow_1p08V_m20C | fast_1p32V_85C | run |
 |---|---|---|---|---|---|
@@ -82,15 +82,23 @@ processes.
 | lv_rating (own row) | at most 1.65 V | 1.47 V | 1.29 V | 1.53 V | CI run |
 | cmim_rating | at most 15 V | 3.08 V | 3.07 V | 3.06 V | CI run |
 | model_efficiency (model against transistors, 20 uA) | at most 15 % | 6.0 % | 12.1 % | 2.5 % | CI run |
+| model: efficiency at 20 uA, model / transistors | | 28.5 / 30.3 % | 32.8 / 37.3 % | 24.4 / 23.8 % | model bench runs of 2026-12-24 |
+| model: RPMP, VMAX | | 41.9 kOhm, 5.38 V | 41.2 kOhm, 4.99 V | 46.1 kOhm, 5.86 V | model bench runs of 2026-12-24 |
+| model: alpha T, alpha B | | 0.186, 0.011 | 0.184, 0.010 | 0.197, 0.013 | model bench runs of 2026-12-24 |
+| model: comparator noise at VOUT, rms (estimate) | | 2.4 mV | 2.2 mV | 2.7 mV | model bench runs of 2026-12-24 |
 | trim_logic_bench, trim_logic_reset | 0, 0 | 0 failures, 0 unknown outputs | | | CI run |
 | trim_flow_violations, _setup, _hold | 0, at least 0 ns | 0, 29.4 ns, 0.12 ns | | | CI run |
 | latchup_tie_distance, wide_metal_spacing (own rows) | 20 um, 0 | 0 um (no N+ outside a well), 0 | | | CI run |
-| vout_trimmed (10 uA) | 2.94 to 3.06 V | 3.006 V (code 15) | 3.012 V (code 15) | 2.985 V (code 15) | trim bench run (typical: its regulation run again at 0.07 ns after a stop) |
-| vout_trimmed_mismatch (8 samples at typical) | 2.94 to 3.06 V | 2.958 to 3.010 V (samples 1 to 7); sample 8 not measured, its limit cycle longer than the window (pending) | | | trim bench run |
+| vout_trimmed (10 uA) | 2.94 to 3.06 V | 3.006 V (code 15) | 3.012 V (code 15) | 2.985 V (code 15) | trim bench run |
+| vout_trimmed_mismatch (8 samples at typical) | 2.94 to 3.06 V | 2.958 to 3.010 V | | | trim bench run |
 
-The mismatch samples' codes were 13, 19, 14, 16, 16, 12, 16 and 16. The untrimmed error at code 16
-was +0.29 % at typical and -2.4 % to +1.6 % over samples 1 to 7. Two of the eleven regulations
-(typical and sample 5) stopped once at 0.1 ns and finished when run again at 0.07 ns.
+The mismatch samples' trimmed means were 3.010, 2.993, 2.991, 2.958, 2.970, 2.972, 3.006 and
+2.974 V at codes 13, 19, 14, 16, 16, 12, 16 and 19. The untrimmed error at code 16 was +0.45 % at
+typical, +0.53 % at slow and -0.01 % at fast, and -2.9 % to +1.8 % over the samples. One of the
+eleven regulations (sample 5) stopped once at 0.1 ns and finished when run again at 0.07 ns. The
+trimmed limit cycle took 0.28 to 0.70 us at the corners and 0.29 to 1.66 us in the samples; in
+sample 8 the comparator's hysteresis is about 19 mV at its input and the ripple there 139 mV
+(notes on sample 8's long cycle), against 35 to 59 mV at the corners without mismatch.
 
 The crossings (slow hot, fast cold and fast hot at 1.08 V, passives against transistors) are in
 doc/crossings.md: every block's shortest bench met its rows there.
@@ -150,8 +158,7 @@ benches at three corners most of the rest.
 ## Open items
 
 signoff/pending lists every row that is not met and every part of the specification that is not
-built yet: vout_trimmed_mismatch, not measured in mismatch sample 8 (notes on that sample's long
-limit cycle), the datasheet's plots (`make plots`), the switch gate drive, which meets the pump
+built yet: the datasheet's plots (`make plots`), the switch gate drive, which meets the pump
 current row but not the plan's VSG figure (notes/pump-gate-drive.md), and the trim's top-code
 window, a listed miss of the logic's bench. doc/design_review.rst follows every review finding
 with the bench, row or test that covers it; notes/ keeps each design failure with its cause and

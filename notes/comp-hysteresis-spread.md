@@ -25,3 +25,11 @@ trimmed out with the divider, but the hysteresis can reach about 7 mV at the inp
 in some samples, which the ripple budget does not allow. Setting the hysteresis by a current
 switched from the output (hysteresis = current / gm) instead of a width ratio would make it
 follow a ratio of bias currents, but it changes the architecture and is not done here.
+
+## Later: the whole rail in a mismatch sample
+
+In the whole rail's mismatch sample 8 (trim bench, typical corner) the comparator switched at tap
+voltages 19 mV apart, against the 0.2 to 6.9 mV of the comparator bench's own eight samples (a
+different draw). The rail's limit cycle there took 1.66 us with 139 mV peak to peak at 10 uA
+(notes on sample 8's long cycle). The ripple row holds at the three corners without mismatch; over
+mismatch it would not hold in that sample. Still open: the comparator is unchanged.

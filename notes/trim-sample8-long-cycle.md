@@ -4,23 +4,37 @@
 
 The trim bench measures the trimmed and untrimmed VOUT over one whole limit cycle, from the first
 rise of cmp after the window's start to the second. In the trim bench run of 2026-12-25 (01:03,
-final trim bench, three corners and eight samples), mismatch sample 8 saw cmp rise at 3.15 us and
-again only at 5.32 us, a cycle of 2.2 us, and its window closes at 4.6 us. The other runs' cycles
-took 0.5 to 1.15 us. vout_trimmed_mismatch and untrimmed_error_spread are therefore not measured
-for that sample; vout_trimmed_mismatch stands in signoff/pending (untrimmed_error_spread is a stretch row and gates nothing).
+fixed windows of 2.6 us), mismatch sample 8 saw cmp rise at 3.15 us and again only at 5.32 us, a
+cycle of 2.2 us, and its window closed at 4.6 us. The other runs' cycles took 0.5 to 1.15 us.
+vout_trimmed_mismatch was therefore not measured for that sample.
 
 ## Cause
 
-Not found yet. At 10 uA on 100 pF a 2.2 us cycle means about 200 mV between the comparator's
-thresholds, or a long first cycle after the wake; the comparator's hysteresis spreads with
-mismatch (notes on the hysteresis spread). The sample's waveform has not been looked at.
+The comparator's hysteresis in that sample. A regulation of sample 8 at its found code 19, run by
+hand on the trim bench's own deck with the tap and VOUT written out (8 us, 0.1 ns, typical
+corner), shows cmp rising each time the tap falls to 0.5795 V (VOUT 2.908 V) and falling when the
+tap reaches 0.5985 V to 0.6013 V: about 19 mV of hysteresis at the comparator's input, against 1.1
+mV at the typical corner without mismatch. At 10 uA and the divider's current the rail droops about
+70 mV a microsecond, so the 112 mV between the thresholds at VOUT (five times the input) takes about
+1.4 us, and the burst 0.3 us more. The steady cycles took 1.62 to 1.66 us with 139 mV peak to peak
+and a mean of 2.972 to 2.974 V; the first cycle after the wake took 1.94 us (182 mV). The
+hysteresis is set by a ratio of device currents in the comparator's load, whose small devices
+mismatch by more than that ratio (notes on the hysteresis spread).
 
 ## Attempts
 
-1. Window for one cycle widened from 0.6 us to 2.6 us (this cut): every other run fits.
+1. Window for one cycle widened from 0.6 us to 2.6 us: every run but sample 8 fit (trim bench run
+   of 2026-12-25, 01:03).
+2. Windows that end with their cycle (this cut): the regulation deck pauses ngspice at each edge of
+   cmp (`stop when`, then `resume`), so each window closes at its second rise however long the cycle
+   is, and code 16 follows 1 us after the trimmed cycle. The regulation runs 16 us at most. In the
+   trim bench run of 2026-12-25 (03:10) all eleven runs gave figures: sample 8 2.974 V (code 19,
+   trimmed cycle 1.66 us), the eight samples 2.958 to 3.010 V, the corners 2.985 to 3.012 V. The
+   regulations ended at 3.7 to 7.6 us instead of 8.7 us. Met.
 
 ## Fix
 
-Open: look at sample 8's cmp and VOUT, then either widen the windows (each 1 us costs about
-1,100 CPU seconds over the eleven runs) or, if its hysteresis is the cause, size the comparator
-for the spread.
+Attempt 2. The hysteresis spread itself is not fixed: sample 8's 139 mV of ripple would miss the
+ripple row's 120 mV if that row were held over mismatch (it is held at the three corners, where it
+gave 35 to 59 mV). A comparator whose hysteresis follows a ratio of bias currents, or load devices
+large enough to match, is the next step (notes on the hysteresis spread).
