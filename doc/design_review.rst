@@ -140,9 +140,10 @@ bench, row or test that covers it. Figures are from the runs named in the README
        command and the trim regulation included; the trim search, with the pump stopped, runs at
        0.5 ns with a breakpoint train over its wake, and a trim regulation that still stops is
        run again at 0.07 ns, then 0.05 ns. Ripple at typical: 56.96 mV at 0.1 ns, 56.91 mV at
-       0.05 ns.
-     - every whole-circuit row at every corner; trim samples (sample 8 not measured: its limit
-       cycle is longer than the window, pending)
+       0.05 ns. The trim regulation pauses ngspice at each edge of cmp, so each of its windows
+       closes with its own limit cycle, however long.
+     - every whole-circuit row at every corner; the trim bench's eleven runs (trim bench run of
+       2026-12-25, 03:10: all gave figures, one regulation run again at 0.07 ns)
    * - RV2
      - The pump is too weak at slow: 12.2 uA into 3.0 V, VSG 0.75 V through the window.
      - high
@@ -213,3 +214,14 @@ bench, row or test that covers it. Figures are from the runs named in the README
      - Each trial follows a preset three codes above it, preset and trial each held 20 cycles
        (notes on the trim preset overshoot).
      - row trim_logic_bench (trim_rtl); trim bench
+   * - HY1
+     - Found by the trim bench: in the whole rail's mismatch sample 8 the comparator switched at
+       tap voltages 19 mV apart (1.1 mV at typical without mismatch), so its limit cycle took
+       1.66 us at 10 uA with 139 mV peak to peak. The hysteresis is a ratio of currents in small
+       load devices (0.3 and 0.345 um by 0.15 um), whose mismatch exceeds that ratio.
+     - medium
+     - None yet: the trimmed mean of that sample is 2.974 V, within the row; the ripple row is
+       held at the three corners (35 to 59 mV), not over mismatch, where this sample would miss
+       its 120 mV. A hysteresis set by a ratio of bias currents, or matched load devices, is the
+       repair (notes on the hysteresis spread and on sample 8's long cycle).
+     - vout_trimmed_mismatch (trim bench); not covered by a ripple row over mismatch
