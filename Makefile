@@ -6,7 +6,7 @@ BENCH ?= top_reg
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export KLAYOUT_PATH
 
-.PHONY: run test unit layout signoff bench crossings flow sweep clean
+.PHONY: run test unit layout signoff bench crossings flow sweep clean plots
 
 # the whole circuit at typical, printing its figures
 run: layout
@@ -53,3 +53,9 @@ clean:
 crossings: layout
 	mkdir -p build
 	signoff run study/crossings.toml -j 4 2>&1 | tee build/crossings.log
+
+# the datasheet's plots, outside CI: draws the pump core (doc/ar_pump_layout.png), runs the benches
+# of study/plots.toml and draws doc/plot_efficiency.png, plot_startup.png, plot_trim.png and
+# doc/plots.md
+plots:
+	python3 scripts/plots.py

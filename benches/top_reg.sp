@@ -17,7 +17,8 @@ Xdut vin 0 en test ck ckb vref in trim0 trim1 trim2 trim3 trim4 sar0 sar1 sar2 s
 * 10 uA at 3.0 V; a resistor, so the load does not pull the rail below ground before the wake
 Rload vout 0 300k
 
-* the rail starts just below its threshold, so regulation begins within a microsecond
+* the rail starts at 2.95 V; the divider's VOUT discharge, on while en is low, takes it to about
+* 2.67 V before en rises (notes on the benches' head start), so the first burst is a long one
 .ic v(vout)=2.95
 .tran 1n {tstop} 0 0.1n
 .save v(vout) v(cmp) i(Vin)
