@@ -85,7 +85,9 @@ times the figure at the input (the divider's ratio).
 
 The trim pins are read as a 5-bit code, trim0 the least significant bit. Each step moves the
 divider ratio by 0.56% to 0.59% of nominal (about 17 mV at VOUT); code 0 sets VOUT 8.6% below
-nominal and code 31 sets it 9.7% above (divider bench, every corner).
+nominal and code 31 sets it 9.7% above (divider bench, every corner). Since the threshold is
+VREF over the ratio, its steps grow from 14.9 mV at code 0 to 21.3 mV at code 31 (operating points
+of the divider with the comparator on its tap, `make plots`, figure below).
 
 Unburned fuses read 0. Each trim pin has a half keeper inside the divider: an open pin is held at
 0 and a driven 1 overpowers the keeper and turns it off, so the pins draw no static current at any
@@ -131,6 +133,31 @@ mismatch samples (trim bench run of 2026-12-25, 03:10), against the specificatio
 hysteresis is a ratio of device currents in the comparator's load and spreads with mismatch (notes
 on the hysteresis spread), which is the largest part in some samples; one mismatch sample of the
 whole rail had a limit cycle of 1.7 to 2.2 us at 10 uA against 0.3 to 1.2 us elsewhere.
+
+## Plots
+
+Made by `make plots` (scripts/plots.py, study/plots.toml) on 2026-12-25, 04:10 to 04:25; each
+plot's runs and figures are in doc/plots.md. The pump core is extracted in every whole-rail run.
+
+![Efficiency against load current at typ_1p20V_27C: whole rail (transistors) at 5, 10, 20 and 40 uA, and the behavioural model's curve](plot_efficiency.png)
+
+Efficiency at typ_1p20V_27C: 19.8, 27.4, 31.3 and 31.4 % at 5, 10, 20 and 40 uA (whole rail,
+averaged over three to five whole limit cycles), model 19.7, 24.8, 28.5 and 30.8 %. The 20 uA
+point's window differs from the eff bench's, which gave 29.4 % in the CI run.
+
+![Start-up waveform at typ_1p20V_27C, 10 uA: VOUT and cmp from the enable edge](plot_startup.png)
+
+Start-up at typ_1p20V_27C and VIN 1.20 V: 3.94 us from the enable edge to within 2 % of 3.014 V,
+run at a 0.07 ns largest step (at 0.1 ns this copy of the deck stopped at 6.0 us). The
+specification's row is taken at VIN 1.08 V (4.84 us at typical in the CI run).
+
+![Regulation threshold against trim code at the three corners, with the 3.00 V +-2 % band](plot_trim.png)
+
+The divider's threshold, VREF over its ratio, at every code and corner: 2.734 to 2.743 V at code
+0, 2.995 to 3.001 V at code 16, 3.290 to 3.293 V at code 31. The comparator's offset and
+hysteresis are not in this plot; the trim takes them out with the divider's error.
+
+![The pump core ar_pump as drawn](ar_pump_layout.png)
 
 ## Input current
 

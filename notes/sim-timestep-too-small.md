@@ -61,3 +61,12 @@ run by hand on the same deck, since it needed more than the bench's 30 minutes).
 
 The [[spec]] options stay `reltol=3e-3 method=gear rshunt=1e12`. The shunt puts 1 pA/V from every
 node to ground, which adds at most about 1 nA to the shutdown current against 100 nA.
+
+## Later: the start-up deck at VIN 1.20 V
+
+The plots' copy of benches/startup.sp, run at typ_1p20V_27C with VIN at the corner's 1.20 V
+instead of the row's 1.08 V (`make plots`, 2026-12-25), stopped with "timestep too small" at
+6.0026 us at a 0.1 ns largest step, with the run ending at 8 us and at 10 us alike, and finished at
+0.07 ns (3.94 us start-up). The sign-off's startup row runs at VIN 1.08 V, where the deck finishes
+at every corner; VIN 1.20 V is not a condition of that row, so no row hides a stop, but the 0.1 ns
+step is not a guarantee at every supply.
