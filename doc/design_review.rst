@@ -218,8 +218,10 @@ bench, row or test that covers it. Figures are from the runs named in the README
      - Found by the trim bench: in the whole rail's mismatch sample 8 the comparator switched at
        tap voltages 19 mV apart (1.1 mV at typical without mismatch), so its limit cycle took
        1.66 us at 10 uA with 139 mV peak to peak. The hysteresis is a ratio of currents in small
-       load devices (0.3 and 0.345 um by 0.15 um), whose mismatch exceeds that ratio.
-     - medium
+       load devices (0.3 and 0.345 um by 0.15 um), whose mismatch exceeds that ratio. With the
+       trim's truncation and the noise, such a part can reach about -2.5 % after trim
+       (datasheet, residual error), beyond the vout_trimmed rows' +-2 %.
+     - high
      - None yet: the trimmed mean of that sample is 2.974 V, within the row; the ripple row is
        held at the three corners (35 to 59 mV), not over mismatch, where this sample would miss
        its 120 mV. A hysteresis set by a ratio of bias currents, or matched load devices, is the

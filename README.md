@@ -49,56 +49,56 @@ doc/datasheet.md, the design review table doc/design_review.rst.
 | flow/ar_trim/, scripts/trim_flow.py | the trim logic through the stock OpenROAD flow, timed at slow and fast with a 5 % derate |
 | model/ | behavioural model of the rail (switch-resistance-aware Dickson model at the burst point) |
 | scripts/model_bench.py, scripts/sweep.py | the model's command bench, and the model against ngspice over frequency and switch width |
+| scripts/plots.py, scripts/plots_bench.py, study/plots.toml | the datasheet's plots (`make plots`) and their benches, outside CI |
 
 ## Results
 
 The pump core is its extracted netlist (capacitance only) wherever it appears; the other blocks
-are schematics with estimated wire loads. "CI run" is the .ci/run of 2026-12-24 23:32 on a clean
-clone of the commit of that time (pump, clock driver and every bench as now, except the trim
-bench, see below); "bench run" is `signoff sim signoff/adaptrail.toml BENCH` of the same evening.
-The CI run failed on the trim rows alone: three trim runs hung in their regulation (notes on the
-co-simulator's second start), one stopped and two closed a window too late. The trim bench was
-changed after it, so its figures come from `signoff sim signoff/adaptrail.toml trim` on the trim
-bench as now (2026-12-25, 03:10): three corners and eight samples, search and regulation in two
-processes, each regulation window closed at its cycle's second rise of cmp.
+are schematics with estimated wire loads. "CI run" is the .ci/run of 2026-12-25 04:32 on a clean
+clone of commit 4f42bb4, with an empty HOME: signoff/adaptrail.toml and signoff/ar_pump.toml both
+ended SIGNOFF PASS (25 of 25 spec items and both faults in adaptrail, DRC, LVS, extraction, 3 of 3
+spec items and both faults in ar_pump), in 3268 s. Stretch rows gate nothing; the one missed is
+shutdown_current_stretch.
 
 | row | limit | typ_1p20V_27C | slow_1p08V_m20C | fast_1p32V_85C | run |
 |---|---|---|---|---|---|
-| function_typical, function (mean VOUT, code 16, 10 uA) | 2.76 to 3.24 V | 3.015 V | 3.023 V | 3.001 V | CI run |
-| ripple (10 uA, driver static) | at most 120 mV | 58.7 mV | 56.4 mV | 35.4 mV | CI run |
-| supply_current (10 uA) | at most 200 uA | 95.0 uA | | | CI run |
-| pump current into 3.0 V (own row, signoff/ar_pump.toml) | at least 35 uA | 56.8 uA | 48.6 uA | 61.9 uA | CI run (ar_pump: SIGNOFF PASS) |
+| function_typical, function (mean VOUT, code 16, 10 uA) | 2.76 to 3.24 V | 3.014 V | 3.023 V | 3.001 V | CI run |
+| vout_trimmed (10 uA, one whole limit cycle) | 2.94 to 3.06 V | 3.006 V (code 15) | 3.012 V (code 15) | 2.985 V (code 15) | CI run |
+| vout_trimmed_mismatch (8 samples at typical) | 2.94 to 3.06 V | 2.958 to 3.010 V | | | CI run |
+| untrimmed_error (stretch, reported) | | +0.45 % | +0.53 % | -0.01 % | CI run |
+| untrimmed_error_spread (stretch, 3 sigma of 8 samples) | | -5.78 % to +4.59 % | | | CI run |
+| ripple (10 uA, driver static) | at most 120 mV | 58.2 mV | 56.5 mV | 35.4 mV | CI run |
+| supply_current (10 uA) | at most 200 uA | 96.5 uA | | | CI run |
+| pump current into 3.0 V (own row, signoff/ar_pump.toml) | at least 35 uA | 56.8 uA | 48.6 uA | 61.9 uA | CI run |
 | reverse_current (own row, signoff/ar_pump.toml) | at most 0.1 uA | 0.17 nA | 0.46 nA | 0.41 nA | CI run |
 | startup (10 uA, VIN 1.08 V) | at most 10 us | 4.84 us | 5.20 us | 4.88 us | CI run |
 | efficiency (20 uA) | at least 18 % | 29.4 % | 37.3 % | 23.4 % | CI run |
 | efficiency_stretch (typical) | at least 25 % | 29.4 % | | | CI run |
 | shutdown_current (fast, 85 C) | at most 100 nA | | | 67.8 nA | CI run |
 | shutdown_current_stretch | at most 20 nA | | | 67.8 nA (missed, gates nothing) | CI run |
-| trim_span_low, trim_span_high | -8 %, +8 % | -8.66 %, +9.75 % | -8.62 %, +9.70 % | -8.71 %, +9.82 % | CI run |
+| trim_span_low, trim_span_high | -8 %, +8 % | -8.66 %, +9.75 % | -8.61 %, +9.70 % | -8.71 %, +9.82 % | CI run |
 | unburned_code (own row) | at most -8 % | -8.66 % | -8.62 % | -8.71 % | CI run |
 | ls_delay (into 2 pF) | at most 20 ns | 3.70 ns | 5.59 ns | 3.25 ns | CI run |
-| comp_headroom (VIN 1.08 V) | at least 0 mV | 119 mV | 95 mV | 117 mV | CI run |
+| comp_headroom (VIN 1.08 V) | at least 0 mV | 117 mV | 95 mV | 117 mV | CI run |
 | hv_rating | at most 3.3 V | 3.08 V | 3.14 V | 3.15 V | CI run |
 | lv_rating (own row) | at most 1.65 V | 1.47 V | 1.29 V | 1.53 V | CI run |
 | cmim_rating | at most 15 V | 3.08 V | 3.07 V | 3.06 V | CI run |
-| model_efficiency (model against transistors, 20 uA) | at most 15 % | 6.0 % | 12.1 % | 2.5 % | CI run |
-| model: efficiency at 20 uA, model / transistors | | 28.5 / 30.3 % | 32.8 / 37.3 % | 24.4 / 23.8 % | model bench runs of 2026-12-24 |
-| model: RPMP, VMAX | | 41.9 kOhm, 5.38 V | 41.2 kOhm, 4.99 V | 46.1 kOhm, 5.86 V | model bench runs of 2026-12-24 |
-| model: alpha T, alpha B | | 0.186, 0.011 | 0.184, 0.010 | 0.197, 0.013 | model bench runs of 2026-12-24 |
-| model: comparator noise at VOUT, rms (estimate) | | 2.4 mV | 2.2 mV | 2.7 mV | model bench runs of 2026-12-24 |
+| model_efficiency (model against transistors, 20 uA) | at most 15 % | 6.6 % | 12.1 % | 2.5 % | CI run |
+| model: efficiency at 20 uA, model / transistors | | 28.5 / 30.5 % | 32.8 / 37.3 % | 24.4 / 23.8 % | CI run (model bench) |
+| model: RPMP, VMAX | | 41.8 kOhm, 5.38 V | 41.2 kOhm, 4.99 V | 46.1 kOhm, 5.86 V | CI run (model bench) |
+| model: alpha T, alpha B | | 0.186, 0.011 | 0.184, 0.010 | 0.197, 0.013 | CI run (model bench) |
+| model: comparator noise at VOUT, rms (estimate) | | 2.4 mV | 2.2 mV | 2.7 mV | CI run (model bench) |
 | trim_logic_bench, trim_logic_reset | 0, 0 | 0 failures, 0 unknown outputs | | | CI run |
 | trim_flow_violations, _setup, _hold | 0, at least 0 ns | 0, 29.4 ns, 0.12 ns | | | CI run |
 | latchup_tie_distance, wide_metal_spacing (own rows) | 20 um, 0 | 0 um (no N+ outside a well), 0 | | | CI run |
-| vout_trimmed (10 uA) | 2.94 to 3.06 V | 3.006 V (code 15) | 3.012 V (code 15) | 2.985 V (code 15) | trim bench run |
-| vout_trimmed_mismatch (8 samples at typical) | 2.94 to 3.06 V | 2.958 to 3.010 V | | | trim bench run |
 
 The mismatch samples' trimmed means were 3.010, 2.993, 2.991, 2.958, 2.970, 2.972, 3.006 and
-2.974 V at codes 13, 19, 14, 16, 16, 12, 16 and 19. The untrimmed error at code 16 was +0.45 % at
-typical, +0.53 % at slow and -0.01 % at fast, and -2.9 % to +1.8 % over the samples. One of the
-eleven regulations (sample 5) stopped once at 0.1 ns and finished when run again at 0.07 ns. The
-trimmed limit cycle took 0.28 to 0.70 us at the corners and 0.29 to 1.66 us in the samples; in
-sample 8 the comparator's hysteresis is about 19 mV at its input and the ripple there 139 mV
-(notes on sample 8's long cycle), against 35 to 59 mV at the corners without mismatch.
+2.974 V at codes 13, 19, 14, 16, 16, 12, 16 and 19, and their untrimmed errors -2.9 % to +1.8 %.
+No regulation of the CI run stopped (regulation_retries 0 in all eleven). The trimmed limit cycle
+took 0.28 to 0.70 us at the corners and 0.29 to 1.66 us in the samples; in sample 8 the
+comparator's hysteresis is about 19 mV at its input and the ripple there 139 mV (notes on sample
+8's long cycle, review row HY1), against 35 to 58 mV at the corners without mismatch. The
+datasheet's plots and their figures are in doc/plots.md (`make plots`).
 
 The crossings (slow hot, fast cold and fast hot at 1.08 V, passives against transistors) are in
 doc/crossings.md: every block's shortest bench met its rows there.
@@ -118,7 +118,8 @@ make test    # the tests, then signoff run on every configuration in signoff/
 
 `make bench BENCH=pump CORNER=slow_1p08V_m20C` runs one bench at one corner while designing.
 `make layout` draws the pump core into build/gds/ar_pump.gds; `make crossings` runs the crossings
-study and `make sweep` the model against ngspice (doc/sweep.md), both outside CI; `make flow` runs
+study, `make sweep` the model against ngspice (doc/sweep.md) and `make plots` the datasheet's
+plots (doc/plots.md, about 15 minutes on 3 cores), all outside CI; `make flow` runs
 the trim logic through the stock flow. .ci/run installs what it needs, runs `make test` and prints signoff/pending
 and its own run time.
 
@@ -134,32 +135,35 @@ pump capacitor at a quarter of its area in the cell and the layout, which moves 
 
 Every whole-circuit transient with the pump running uses a 0.1 ns largest step (notes on the
 simulation stops). The trim search, with the pump and its doubler stopped, uses 0.5 ns and a train
-of breakpoints at 50 ps over its wake. Single bench runs at typ_1p20V_27C on this machine (8
-cores, about seven runs side by side), CPU time:
+of breakpoints at 50 ps over its wake; each trim regulation pauses at the edges of cmp and ends
+with its second window's cycle (3.7 to 7.6 us simulated instead of a fixed 8.7 us). The sign-off
+simulations use the KLU solver (`[spice] options` of signoff/adaptrail.toml): on the trim deck at
+typical it took 398 CPU s for the search against 454 s with Sparse, and 91 s against 109 s for the
+first 1.2 us of the regulation, with the same figures; the model bench's .noise decks select Sparse
+themselves (kit notes).
 
-| bench | simulated | CPU time | bench | simulated | CPU time |
+Wall time of each run in the CI run (8 cores, both configurations side by side, so runs share the
+machine; from each run folder's first to last file):
+
+| bench | simulated | wall | bench | simulated | wall |
 |---|---|---|---|---|---|
-| top_reg | 8 us (now 5 us) | 805 s | trim search | 9.3 us at 0.1 ns (now 10.2 us at 0.5 ns) | 913 s (not measured alone since) |
-| eff | 7 us (now 5 us) | 713 s | trim regulation | 8.7 us | not measured alone (about 900 s at 100 s a microsecond) |
-| startup | 10 us | 1070 s | stress | 12 us | 1248 s |
-| shutdown | 13 us | 1142 s | pump | 4.5 us (now 3.5 us) | 249 s |
-| model | 2.6 + 5 us | 660 to 810 s on a full machine | divider, comp, lvlshift, unburned | | 1 to 2 min |
+| trim (search, regulation) | 10.2 us + 3.7 to 7.6 us | 819 to 1204 s a run, eleven runs | stress | 12 us | 908 to 1037 s |
+| top_reg | 5 us | 484 to 552 s | startup | 10 us | 782 to 894 s |
+| eff | 5 us | 374 to 414 s | shutdown | 13 us | 864 s |
+| model | 2.6 + 5 us | 503 to 548 s | divider, lvlshift | | 129 to 147 s |
+| comp, unburned, rules, trim_rtl, trim_reset | | 0 to 20 s | trim_flow | | 86 s |
 
-A whole-circuit microsecond costs about 100 CPU seconds on an idle core, and a full machine runs
-each job 1.5 to 2 times slower. The .ci/run of 2026-12-24 23:32 took 4964 s (83 minutes), with
-three trim runs hung and ended by hand after about an hour; signoff/ar_pump.toml finished in about
-27 minutes beside it. The trim bench has changed since (regulation in its own process, 8.7 us
-instead of 7.5 us, and a run again at a shorter step where a regulation stops), so a whole run on
-the final commit is expected near 90 minutes. It has not been measured. CI aims at 30 minutes and
-must stay within 60; neither is met. The eleven trim runs (three corners and eight mismatch
-samples, each a search and a regulation) are about 40 % of the CPU time, and the whole-circuit
-benches at three corners most of the rest.
+The CI run took 3268 s (54 minutes): signoff/ar_pump.toml passed in about 26 minutes beside
+signoff/adaptrail.toml, whose spec check took 3241 s. The sign-off starts the benches in the
+order of the specification's rows, so the stress bench (row hv_rating) started 36 minutes in and
+ended the run. CI stays within its 60 minutes; its 30-minute aim is not met.
 
 ## Open items
 
-signoff/pending lists every row that is not met and every part of the specification that is not
-built yet: the datasheet's plots (`make plots`), the switch gate drive, which meets the pump
-current row but not the plan's VSG figure (notes/pump-gate-drive.md), and the trim's top-code
-window, a listed miss of the logic's bench. doc/design_review.rst follows every review finding
-with the bench, row or test that covers it; notes/ keeps each design failure with its cause and
-fix.
+signoff/pending lists every row that is not met (none in the CI run) and the figures that stay
+listed: the switch gate drive, which meets the pump current row but not the plan's VSG figure
+(notes/pump-gate-drive.md), and the trim's top-code window, a listed miss of the logic's bench.
+Also open, with no row of the specification behind them: the comparator's hysteresis spreads with
+mismatch (review row HY1), the shutdown current stretch (67.8 nA against 20 nA, notes on the
+shutdown leak), and CI's 30-minute aim. doc/design_review.rst follows every review finding with
+the bench, row or test that covers it; notes/ keeps each design failure with its cause and fix.

@@ -45,34 +45,33 @@ Min and max are the lowest and highest figure over the three sign-off corners (t
 slow_1p08V_m20C: ss, 1.08 V, -20 C; fast_1p32V_85C: ff, 1.32 V, 85 C), typ is the typical corner's;
 a row that the specification names at one corner has that figure alone. Source: "rail" is the whole
 circuit at transistor level with the pump core extracted and the other blocks schematic; "schematic"
-is a block bench; "model" is the Python model. Runs: CI is the .ci/run of 2026-12-24 23:32 on a
-clean clone (every bench as now but the trim bench); trim is `signoff sim signoff/adaptrail.toml
-trim` of 2026-12-25, 03:10 on the trim bench as now; comp is `signoff sim signoff/adaptrail.toml comp` at
-the three corners (2026-12-25, 03:12), whose bench runs at VIN 1.08 V; comp samples are the eight
-mismatch samples of the comparator's bench recorded in the notes on the hysteresis spread.
+is a block bench; "model" is the Python model. Runs: CI is the .ci/run of 2026-12-25 04:32 on a
+clean clone of commit 4f42bb4 (both configurations SIGNOFF PASS); the comparator's bench runs at
+VIN 1.08 V; comp samples are the eight mismatch samples of the comparator's bench recorded in the
+notes on the hysteresis spread.
 
 | parameter | conditions | min | typ | max | unit | limit | source | run |
 |---|---|---|---|---|---|---|---|---|
-| VOUT, code 16 | 10 uA, mean over whole limit cycles | 3.001 | 3.015 | 3.023 | V | 2.76 to 3.24 | rail | CI |
-| VOUT after trim | 10 uA, one whole limit cycle, found code | 2.985 | 3.006 | 3.012 | V | 2.94 to 3.06 | rail | trim |
-| VOUT after trim, 8 mismatch samples | typical, 10 uA | 2.958 | | 3.010 | V | 2.94 to 3.06 | rail | trim |
-| untrimmed error at code 16 | 10 uA, offset included | -0.01 | +0.45 | +0.53 | % | reported | rail | trim |
-| untrimmed error, 8 mismatch samples | typical, 10 uA | -2.91 | | +1.77 | % | reported | rail | trim |
-| ripple, peak to peak | 10 uA, driver static | 35.4 | 58.7 | 58.7 | mV | at most 120 | rail | CI |
-| supply current | 10 uA | | 95.0 | | uA | at most 200 | rail | CI |
+| VOUT, code 16 | 10 uA, mean over whole limit cycles | 3.001 | 3.014 | 3.023 | V | 2.76 to 3.24 | rail | CI |
+| VOUT after trim | 10 uA, one whole limit cycle, found code | 2.985 | 3.006 | 3.012 | V | 2.94 to 3.06 | rail | CI |
+| VOUT after trim, 8 mismatch samples | typical, 10 uA | 2.958 | | 3.010 | V | 2.94 to 3.06 | rail | CI |
+| untrimmed error at code 16 | 10 uA, offset included | -0.01 | +0.45 | +0.53 | % | reported | rail | CI |
+| untrimmed error, 8 mismatch samples | typical, 10 uA | -2.91 | | +1.77 | % | reported | rail | CI |
+| ripple, peak to peak | 10 uA, driver static | 35.4 | 58.2 | 58.2 | mV | at most 120 | rail | CI |
+| supply current | 10 uA | | 96.5 | | uA | at most 200 | rail | CI |
 | efficiency | 20 uA | 23.4 | 29.4 | 37.3 | % | at least 18 (25 at typical, stretch) | rail | CI |
 | efficiency, model | 20 uA | 24.4 | 28.5 | 32.8 | % | within 15 % of the rail | model | CI |
 | start-up, en to VOUT within 2 % | 10 uA, VIN 1.08 V | 4.84 | 4.84 | 5.20 | us | at most 10 | rail | CI |
 | shutdown current | fast_1p32V_85C, trim logic unpowered | | | 67.8 | nA | at most 100 (20, stretch: missed) | rail | CI |
 | pump current into 3.0 V | VOUT held, clock running | 48.6 | 56.8 | 61.9 | uA | at least 35 (own row) | extracted core, schematic driver | CI |
 | reverse current | shutdown, VOUT held at 3.0 V | 0.17 | 0.17 | 0.46 | nA | at most 100 (own row) | extracted core | CI |
-| trim span, code 0 | VOUT forced | -8.71 | -8.66 | -8.62 | % | at most -8 | schematic | CI |
+| trim span, code 0 | VOUT forced | -8.71 | -8.66 | -8.61 | % | at most -8 | schematic | CI |
 | trim span, code 31 | VOUT forced | 9.70 | 9.75 | 9.82 | % | at least +8 | schematic | CI |
-| trim step | each code | 0.56 | | 0.59 | % | | schematic | CI |
+| trim step, of the divider ratio | each code | 0.58 | | 0.60 | % | | schematic | CI |
 | unburned pins (code 0) | | -8.71 | -8.66 | -8.62 | % | at most -8 (own row) | schematic | CI |
 | level-shifter delay | 1.2 V logic to drv, 2 pF, worst edge | 3.25 | 3.70 | 5.59 | ns | at most 20 | schematic | CI |
-| comparator headroom | 0.6 V common mode, VIN 1.08 V | 95 | 119 | 119 | mV | at least 0 | schematic | CI |
-| comparator hysteresis, at the input | VIN 1.08 V | 0.16 | 1.08 | 3.20 | mV | | schematic | comp |
+| comparator headroom | 0.6 V common mode, VIN 1.08 V | 95 | 117 | 117 | mV | at least 0 | schematic | CI |
+| comparator hysteresis, at the input | VIN 1.08 V | 0.16 | 1.08 | 3.20 | mV | | schematic | CI |
 | comparator hysteresis, 8 mismatch samples | typical, VIN 1.20 V | 0.2 | | 6.9 | mV | | schematic | comp samples |
 | sg13_hv, largest terminal voltage | start-up, shutdown, second wake | 3.08 | 3.08 | 3.15 | V | at most 3.3 | rail | CI |
 | sg13_lv, largest terminal voltage | as above | 1.29 | 1.47 | 1.53 | V | at most 1.65 (own row) | rail | CI |
@@ -84,7 +83,7 @@ times the figure at the input (the divider's ratio).
 ## Trim
 
 The trim pins are read as a 5-bit code, trim0 the least significant bit. Each step moves the
-divider ratio by 0.56% to 0.59% of nominal (about 17 mV at VOUT); code 0 sets VOUT 8.6% below
+divider ratio by 0.58% to 0.60% of nominal (about 17 mV at VOUT); code 0 sets VOUT 8.6% below
 nominal and code 31 sets it 9.7% above (divider bench, every corner). Since the threshold is
 VREF over the ratio, its steps grow from 14.9 mV at code 0 to 21.3 mV at code 31 (operating points
 of the divider with the comparator on its tap, `make plots`, figure below).
@@ -116,23 +115,25 @@ trimmed to 31 (one step high), because the comparator can't be brought into its 
 
 ### Trim resolution and residual error
 
-The trim resolution is one code: 0.56 % to 0.59 % of VOUT (about 17 mV), divider bench at every
+The trim resolution is one code: 0.58 % to 0.60 % of the divider ratio (about 17 mV), divider bench at every
 corner. After trim, the regulated mean differs from 3.00 V by these parts, each as a share of VOUT:
 
 | part | size | sign |
 |---|---|---|
-| truncation: the found code's upper threshold lies up to one step below 3.00 V | 0 to 0.59 % | low |
-| tap residual of the three-code approach (near-threshold decisions, one code) | 0 to 0.59 % in those parts | low |
-| half the hysteresis: the mean lies between the thresholds (5 x the input figure) | 0.01 to 0.27 % at the corners (comp bench at VIN 1.08 V); up to 0.58 % in the mismatch samples of the comparator's bench (6.9 mV at the input) | low |
+| truncation: the found code's upper threshold lies up to one step below 3.00 V | 0 to 0.60 % | low |
+| tap residual of the three-code approach (near-threshold decisions, one code) | 0 to 0.60 % in those parts | low |
+| half the hysteresis: the mean lies between the thresholds (5 x the input figure) | 0.01 to 0.27 % at the corners (comp bench at VIN 1.08 V); up to 0.58 % in the mismatch samples of the comparator's bench (6.9 mV at the input); about 1.6 % in the whole rail's mismatch sample 8 (19 mV at the input) | low |
 | comparator noise, 3 sigma (model bench, estimate) | 0.22 to 0.27 % | either |
 | overshoot: the pump runs whole clock cycles after cmp falls (comparator delay 17 to 30 ns) | included in the measured means | high |
 
-The truncation, half of the largest hysteresis and the noise add to about -1.4 % at worst; the
-measured trimmed means were -0.5 % to +0.4 % over the corners and -1.4 % to +0.3 % over the eight
-mismatch samples (trim bench run of 2026-12-25, 03:10), against the specification's +-2 %. The
-hysteresis is a ratio of device currents in the comparator's load and spreads with mismatch (notes
-on the hysteresis spread), which is the largest part in some samples; one mismatch sample of the
-whole rail had a limit cycle of 1.7 to 2.2 us at 10 uA against 0.3 to 1.2 us elsewhere.
+The measured trimmed means were -0.5 % to +0.4 % over the corners and -1.4 % to +0.3 % over the
+eight mismatch samples (CI run of 2026-12-25 04:32), against the specification's +-2 %. The
+budget does not hold that margin everywhere: the truncation, sample 8's hysteresis and the noise
+add to about -2.5 %, so a part with that hysteresis whose threshold lay a whole step below 3.00 V
+would miss the row (sample 8 itself, at code 19, gave -0.9 %). The hysteresis is a ratio of
+device currents in the comparator's small load devices and spreads with mismatch (notes on the
+hysteresis spread; review row HY1); in sample 8 the rail's limit cycle took 1.66 us at 10 uA with
+139 mV peak to peak, against 0.3 to 1.2 us elsewhere.
 
 ## Plots
 
