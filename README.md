@@ -119,7 +119,9 @@ make test    # the tests, then signoff run on every configuration in signoff/
 `make bench BENCH=pump CORNER=slow_1p08V_m20C` runs one bench at one corner while designing.
 `make layout` draws the pump core into build/gds/ar_pump.gds; `make crossings` runs the crossings
 study, `make sweep` the model against ngspice (doc/sweep.md) and `make plots` the datasheet's
-plots (doc/plots.md, about 15 minutes on 3 cores), all outside CI; `make flow` runs
+plots (doc/plots.md, about 15 minutes on 3 cores), all outside CI. `make plots` (825 s) and
+`make sweep` (347 s) were run on a clean clone of commit 742870a on 2026-12-25: they gave the
+committed PNGs byte for byte and the committed tables but for their run times. `make flow` runs
 the trim logic through the stock flow. .ci/run installs what it needs, runs `make test` and prints signoff/pending
 and its own run time.
 
