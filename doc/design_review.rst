@@ -226,4 +226,5 @@ bench, row or test that covers it. Figures are from the runs named in the README
        held at the three corners (35 to 59 mV), not over mismatch, where this sample would miss
        its 120 mV. A hysteresis set by a ratio of bias currents, or matched load devices, is the
        repair (notes on the hysteresis spread and on sample 8's long cycle).
-     - vout_trimmed_mismatch (trim bench); not covered by a ripple row over mismatch
+     - vout_trimmed_mismatch (trim bench); the trim bench's trimmed_ripple_mv, no row: 25 to
+       139 mV over the eight samples, three of them near 100 mV

@@ -14,7 +14,8 @@ The regulation runs without the co-simulator: a second start of Icarus in one ng
 good, and d_cosim held the sar pins at 0 in the second transient anyway.
 
 Prints vout_trimmed_v, untrimmed_err_pct, code, regulation_retries, trimmed_cycle_us (the
-trimmed cycle's length) and regulation_end_us (the simulated length of the regulation).
+trimmed cycle's length), trimmed_ripple_mv (its peak to peak) and regulation_end_us (the simulated
+length of the regulation).
 """
 import re
 import subprocess
@@ -52,8 +53,9 @@ WAKE_TRAIN = (0.29e-6, 0.6e-6, 50e-12)
 READ_BEFORE = 5e-9          # sar holds the code a clock cycle before done rises
 # The regulation measures one whole limit cycle at the found code and one at code 16, each from
 # the first rise of cmp after its start to the second. ngspice pauses at each edge of cmp (stop
-# when, then resume), so each window ends with its cycle, however long: cycles took 0.5 to
-# 1.15 us at 10 uA, and 2.2 us in one mismatch sample (notes/trim-sample8-long-cycle.md).
+# when, then resume), so each window ends with its cycle, however long: trimmed cycles took 0.28
+# to 1.15 us at 10 uA, and 1.66 us in mismatch sample 8, whose first cycle after the wake took
+# 1.94 us (notes/trim-sample8-long-cycle.md).
 # The tap settles for about 1.5 us after the wake, so the first bursts after the relay opens
 # reach about 90 mV below the threshold: the trimmed window starts at TRIMMED_FROM.
 TRIMMED_FROM = 2.0e-6
@@ -68,7 +70,8 @@ LEVEL_TOLERANCE = 0.1       # share of VLOGIC: a sar pin further from its level 
 SAVED = ["vout", "cmp", "test", "done", "sar0", "sar1", "sar2", "sar3", "sar4"]
 REGULATION_SAVED = ["vout", "cmp", "test"]
 SEARCH_NAMES = ["search_done", "code", "tester_vout", "s0", "s1", "s2", "s3", "s4"]
-FIGURE_NAMES = ["t_from", "t_t1", "t_t2", "t_mean", "u_from", "u_t1", "u_t2", "u_mean", "test_high"]
+FIGURE_NAMES = ["t_from", "t_t1", "t_t2", "t_mean", "t_vmax", "t_vmin", "u_from", "u_t1", "u_t2", "u_mean",
+                "test_high"]
 
 
 def settle_cycles(source):
@@ -205,6 +208,10 @@ def regulation(vdd, temp, fuses, step):
         *one_cycle(half),
         "delete all",
         *window("t", half),
+        # the trimmed cycle's peak to peak, a figure of its own (the ripple row is the top_reg
+        # bench's at code 16 and the three corners; this one follows the found code and mismatch)
+        "meas tran t_vmax max v(vout) from=$&t_t1 to=$&t_t2",
+        "meas tran t_vmin min v(vout) from=$&t_t1 to=$&t_t2",
         *window("u", half),
         f"let test_high = vecmax(v(test)) gt {number(half)}",
         f"print {' '.join(FIGURE_NAMES)} > {FIGURES}",
@@ -265,6 +272,7 @@ def figures(search, values, vlogic):
     untrimmed = whole_cycles(values, "u")
     return {"vout_trimmed_v": trimmed, "untrimmed_err_pct": (untrimmed - TARGET) / TARGET * 100,
             "code": code, "trimmed_cycle_us": (values["t_t2"] - values["t_t1"]) * 1e6,
+            "trimmed_ripple_mv": (values["t_vmax"] - values["t_vmin"]) * 1e3,
             "regulation_end_us": values["u_t2"] * 1e6}
 
 
@@ -342,6 +350,7 @@ def main():
     print(f"code = {found['code']}")
     print(f"regulation_retries = {found['regulation_retries']}")
     print(f"trimmed_cycle_us = {found['trimmed_cycle_us']:.3f}")
+    print(f"trimmed_ripple_mv = {found['trimmed_ripple_mv']:.1f}")
     print(f"regulation_end_us = {found['regulation_end_us']:.3f}")
     return 0
 

@@ -26,6 +26,7 @@ def search(pins, **changed):
 
 def regulation(untrimmed=3.06, trimmed=3.01, **changed):
     values = {"t_from": 2.0e-6, "t_t1": 2.1e-6, "t_t2": 2.8e-6, "t_mean": trimmed,
+              "t_vmax": trimmed + 0.03, "t_vmin": trimmed - 0.05,
               "u_from": 3.8e-6, "u_t1": 4.2e-6, "u_t2": 4.9e-6, "u_mean": untrimmed, "test_high": 0.0}
     values.update(changed)
     return values
@@ -86,6 +87,7 @@ def test_figures_refuse_a_window_that_is_not_closed_in_time():
         trim_bench.figures(search(12), regulation(u_from=3.5e-6), VLOGIC)
     found = trim_bench.figures(search(12), regulation(), VLOGIC)
     assert found["trimmed_cycle_us"] == pytest.approx(0.7)
+    assert found["trimmed_ripple_mv"] == pytest.approx(80.0)
     assert found["regulation_end_us"] == pytest.approx(4.9)
 
 
@@ -190,6 +192,9 @@ def test_regulation_pauses_close_each_window_with_its_cycle(tmp_path):
     assert values["u_t2"] == pytest.approx(4.75e-6, abs=5e-9)
     assert trim_bench.whole_cycles(values, "t") == pytest.approx(3.02, abs=2e-3)
     assert trim_bench.whole_cycles(values, "u") == pytest.approx(3.02, abs=2e-3)
+    # the sawtooth runs from 2.97 V to 3.07 V: 100 mV peak to peak over the trimmed cycle
+    found = trim_bench.figures(search(19), values, VLOGIC)
+    assert found["trimmed_ripple_mv"] == pytest.approx(100.0, abs=1.0)
     # code 19 (pins 0, 1 and 4) before the code step, code 16 (pin 4 alone) after it
     assert pins["pin0_before"] == pytest.approx(1.2, abs=1e-3)
     assert pins["pin0_after"] == pytest.approx(0.0, abs=1e-3)

@@ -95,9 +95,14 @@ shutdown_current_stretch.
 The mismatch samples' trimmed means were 3.010, 2.993, 2.991, 2.958, 2.970, 2.972, 3.006 and
 2.974 V at codes 13, 19, 14, 16, 16, 12, 16 and 19, and their untrimmed errors -2.9 % to +1.8 %.
 No regulation of the CI run stopped (regulation_retries 0 in all eleven). The trimmed limit cycle
-took 0.28 to 0.70 us at the corners and 0.29 to 1.66 us in the samples; in sample 8 the
-comparator's hysteresis is about 19 mV at its input and the ripple there 139 mV (notes on sample
-8's long cycle, review row HY1), against 35 to 58 mV at the corners without mismatch. The
+took 0.28 to 0.70 us at the corners and 0.29 to 1.66 us in the samples. The trim bench also
+prints the trimmed cycle's peak to peak (trimmed_ripple_mv, no row; added after the CI run and
+run in `signoff sim signoff/adaptrail.toml trim` of 2026-12-25 05:56 on the final trim bench,
+whose other figures matched the CI run's to the last digit): 49.7, 52.2 and 30.5 mV at typical,
+slow and fast, and 25.5, 25.2, 98.6, 95.3, 98.9, 76.9, 25.0 and 139.0 mV over samples 1 to 8. The
+ripple row (top_reg, code 16, 35 to 58 mV) is held at the three corners only; over mismatch the
+comparator's hysteresis spreads (about 19 mV at its input in sample 8), and one sample in eight
+exceeds 120 mV (notes on sample 8's long cycle, review row HY1). The
 datasheet's plots and their figures are in doc/plots.md (`make plots`).
 
 The crossings (slow hot, fast cold and fast hot at 1.08 V, passives against transistors) are in

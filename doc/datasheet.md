@@ -47,7 +47,8 @@ a row that the specification names at one corner has that figure alone. Source: 
 circuit at transistor level with the pump core extracted and the other blocks schematic; "schematic"
 is a block bench; "model" is the Python model. Runs: CI is the .ci/run of 2026-12-25 04:32 on a
 clean clone of commit 4f42bb4 (both configurations SIGNOFF PASS); the comparator's bench runs at
-VIN 1.08 V; comp samples are the eight mismatch samples of the comparator's bench recorded in the
+VIN 1.08 V; trim 05:56 is `signoff sim signoff/adaptrail.toml trim` of 2026-12-25 05:56 on the
+final trim bench; comp samples are the eight mismatch samples of the comparator's bench recorded in the
 notes on the hysteresis spread.
 
 | parameter | conditions | min | typ | max | unit | limit | source | run |
@@ -58,6 +59,7 @@ notes on the hysteresis spread.
 | untrimmed error at code 16 | 10 uA, offset included | -0.01 | +0.45 | +0.53 | % | reported | rail | CI |
 | untrimmed error, 8 mismatch samples | typical, 10 uA | -2.91 | | +1.77 | % | reported | rail | CI |
 | ripple, peak to peak | 10 uA, driver static | 35.4 | 58.2 | 58.2 | mV | at most 120 | rail | CI |
+| ripple after trim, 8 mismatch samples | typical, 10 uA, found code | 25.0 | | 139.0 | mV | (row held at the corners only) | rail | trim 05:56 |
 | supply current | 10 uA | | 96.5 | | uA | at most 200 | rail | CI |
 | efficiency | 20 uA | 23.4 | 29.4 | 37.3 | % | at least 18 (25 at typical, stretch) | rail | CI |
 | efficiency, model | 20 uA | 24.4 | 28.5 | 32.8 | % | within 15 % of the rail | model | CI |

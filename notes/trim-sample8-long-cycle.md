@@ -38,3 +38,9 @@ Attempt 2. The hysteresis spread itself is not fixed: sample 8's 139 mV of rippl
 ripple row's 120 mV if that row were held over mismatch (it is held at the three corners, where it
 gave 35 to 59 mV). A comparator whose hysteresis follows a ratio of bias currents, or load devices
 large enough to match, is the next step (notes on the hysteresis spread).
+
+## Later: the ripple after trim over the samples
+
+The trim bench now also prints the trimmed cycle's peak to peak (trimmed_ripple_mv). In the trim
+bench run of 2026-12-25 05:56 (all other figures as in the CI run of 04:32): 49.7, 52.2 and 30.5 mV
+at the corners, and 25.5, 25.2, 98.6, 95.3, 98.9, 76.9, 25.0 and 139.0 mV over samples 1 to 8.
