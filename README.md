@@ -57,8 +57,10 @@ The pump core is its extracted netlist (capacitance only) wherever it appears; t
 are schematics with estimated wire loads. "CI run" is the .ci/run of 2026-12-25 04:32 on a clean
 clone of commit 4f42bb4, with an empty HOME: signoff/adaptrail.toml and signoff/ar_pump.toml both
 ended SIGNOFF PASS (25 of 25 spec items and both faults in adaptrail, DRC, LVS, extraction, 3 of 3
-spec items and both faults in ar_pump), in 3268 s. Stretch rows gate nothing; the one missed is
-shutdown_current_stretch.
+spec items and both faults in ar_pump), in 3268 s. A second .ci/run, on a clean clone of commit
+fc19178 (the trim bench with its trimmed_ripple_mv figure) at 06:23, also ended SIGNOFF PASS in
+both configurations, in 3161 s, with every sign-off figure equal to the first run's. Stretch rows
+gate nothing; the one missed is shutdown_current_stretch.
 
 | row | limit | typ_1p20V_27C | slow_1p08V_m20C | fast_1p32V_85C | run |
 |---|---|---|---|---|---|
@@ -97,8 +99,8 @@ The mismatch samples' trimmed means were 3.010, 2.993, 2.991, 2.958, 2.970, 2.97
 No regulation of the CI run stopped (regulation_retries 0 in all eleven). The trimmed limit cycle
 took 0.28 to 0.70 us at the corners and 0.29 to 1.66 us in the samples. The trim bench also
 prints the trimmed cycle's peak to peak (trimmed_ripple_mv, no row; added after the CI run and
-run in `signoff sim signoff/adaptrail.toml trim` of 2026-12-25 05:56 on the final trim bench,
-whose other figures matched the CI run's to the last digit): 49.7, 52.2 and 30.5 mV at typical,
+in `signoff sim signoff/adaptrail.toml trim` of 2026-12-25 05:56 and in the second CI run, whose
+other figures matched the first CI run's to the last digit): 49.7, 52.2 and 30.5 mV at typical,
 slow and fast, and 25.5, 25.2, 98.6, 95.3, 98.9, 76.9, 25.0 and 139.0 mV over samples 1 to 8. The
 ripple row (top_reg, code 16, 35 to 58 mV) is held at the three corners only; over mismatch the
 comparator's hysteresis spreads (about 19 mV at its input in sample 8), and one sample in eight
@@ -160,7 +162,8 @@ machine; from each run folder's first to last file):
 | model | 2.6 + 5 us | 503 to 548 s | divider, lvlshift | | 129 to 147 s |
 | comp, unburned, rules, trim_rtl, trim_reset | | 0 to 20 s | trim_flow | | 86 s |
 
-The CI run took 3268 s (54 minutes): signoff/ar_pump.toml passed in about 26 minutes beside
+The CI run took 3268 s (54 minutes), the second 3161 s: signoff/ar_pump.toml passed in about 26
+minutes beside
 signoff/adaptrail.toml, whose spec check took 3241 s. The sign-off starts the benches in the
 order of the specification's rows, so the stress bench (row hv_rating) started 36 minutes in and
 ended the run. CI stays within its 60 minutes; its 30-minute aim is not met.
