@@ -163,8 +163,7 @@ machine; from each run folder's first to last file):
 | comp, unburned, rules, trim_rtl, trim_reset | | 0 to 20 s | trim_flow | | 86 s |
 
 The CI run took 3268 s (54 minutes), the second 3161 s: signoff/ar_pump.toml passed in about 26
-minutes beside
-signoff/adaptrail.toml, whose spec check took 3241 s. The sign-off starts the benches in the
+minutes beside signoff/adaptrail.toml, whose spec check took 3241 s. The sign-off starts the benches in the
 order of the specification's rows, so the stress bench (row hv_rating) started 36 minutes in and
 ended the run. CI stays within its 60 minutes; its 30-minute aim is not met.
 
