@@ -39,10 +39,6 @@ RAIL_FIELDS = ["n", "f", "c", "vin", "v_clock", "vmax", "rpmp", "alpha_t", "alph
                "i_vout_static"]
 
 
-def number(value):
-    return f"{value:.6g}"
-
-
 # measurements
 
 def read_wave(path, columns):
@@ -126,7 +122,7 @@ def eff_run(folder, vdd, temp, i_load, t_start, t_stop, netlist):
     body, _ = model_bench.rail_deck(vdd, rload)
     control = [
         "save v(vout) v(cmp) i(Vin) v(vin_s)",
-        f"tran 1n {number(t_stop)} 0 {number(MAX_STEP)}",
+        f"tran 1n {model_bench.number(t_stop)} 0 {model_bench.number(MAX_STEP)}",
         "set wr_singlescale",
         "set wr_vecnames",
         "wrdata eff_wave.txt v(vout) v(cmp) i(Vin) v(vin_s)",
