@@ -1,10 +1,14 @@
 `timescale 1ns/1ps
 
 // self-checking bench of the trim search (rtl/ar_trim.sv) in a model of its loop at the trim
-// conditions: vout forced at 3.00 V, the divider's tap following sar, a hysteretic comparator on
-// the tap. The search truncates: the code it must find is the highest c with V_H(c) <= vout
-// (0 if none), V_H(c) being vout's upper threshold at code c, offset included.
-module trim_rtl_tb;
+// conditions: vout forced at 3.00 V, the divider's tap following sar, a comparator on the tap that
+// is hysteretic in run and memory-free in test. The search truncates: the code it must find is the
+// highest c with V_H(c) <= vout (0 if none), V_H(c) being vout's upper threshold at code c in test
+// mode, offset and test-mode tap offset included.
+module trim_rtl_tb #(
+    // test-mode tap ratio over its run value, relative
+    parameter real TEST_OFFSET = 0.0
+);
 
     localparam real T_CLK = 50.0;
     localparam real DT = 5.0;
@@ -28,7 +32,7 @@ module trim_rtl_tb;
     localparam real GUARD = 0.004;
 
     localparam real T_CMP = 30.0;
-    // hysteresis at the tap, 20 mV at vout at code 31
+    // hysteresis at the tap in run, 20 mV at vout at code 31
     localparam real H_MAX = 0.020 * R_LOW / R_ALL;
 
     localparam int N_RANDOM = 256;
@@ -57,8 +61,13 @@ module trim_rtl_tb;
         return (R_LOW + (31 - c) * R_STEP) / R_ALL;
     endfunction
 
+    // tap ratio in test mode
+    function automatic real test_ratio(input int c);
+        return ratio(c) * (1.0 + TEST_OFFSET);
+    endfunction
+
     function automatic real v_high(input int c);
-        return vth / ratio(c);
+        return vth / test_ratio(c);
     endfunction
 
     function automatic int defined_code();
@@ -67,29 +76,38 @@ module trim_rtl_tb;
         for (c = 0; c < 32; c++) if (v_high(c) <= VOUT) defined_code = c;
     endfunction
 
-    // vout within the hysteresis below V_H(31), or within the settling guard below that: code 31
-    // can't set the run state
+    // vout within the hysteresis below V_H(31), or within the settling guard below that: where a
+    // comparator with memory in test mode leaves code 31 unable to set the run state
     function automatic bit top_window();
-        return VOUT >= (vth - hyst) / ratio(31) - GUARD && VOUT < v_high(31);
+        return VOUT >= (vth - hyst) / test_ratio(31) - GUARD && VOUT < v_high(31);
     endfunction
 
-    // tap: settled value less a slow part left over from code steps
+    // tap: settled value less a slow part left over from steps of its ratio (code or test)
     int   tap_code = 16;
+    real  tap_ratio;
     real  lag = 0.0;
     real  tap;
     real  decay;
     logic run_state = 1'b0;
 
-    initial decay = $exp(-DT / TAU);
+    initial begin
+        decay = $exp(-DT / TAU);
+        tap_ratio = ratio(tap_code);
+    end
 
     always #(DT) begin
-        if (!$isunknown(sar) && int'(sar) != tap_code) begin
-            lag = lag + SLOW_SHARE * VOUT * (ratio(int'(sar)) - ratio(tap_code));
-            tap_code = int'(sar);
+        real target;
+        if (!$isunknown(sar)) tap_code = int'(sar);
+        target = test === 1'b1 ? test_ratio(tap_code) : ratio(tap_code);
+        if (target != tap_ratio) begin
+            lag = lag + SLOW_SHARE * VOUT * (target - tap_ratio);
+            tap_ratio = target;
         end
         lag = lag * decay;
-        tap = VOUT * ratio(tap_code) - lag;
-        if (tap >= vth) run_state = 1'b0;
+        tap = VOUT * tap_ratio - lag;
+        // test: hysteresis held in its run-state position, one threshold both ways
+        if (test === 1'b1) run_state = tap < vth;
+        else if (tap >= vth) run_state = 1'b0;
         else if (tap < vth - hyst) run_state = 1'b1;
         cmp <= #(T_CMP) run_state;
     end
@@ -111,6 +129,7 @@ module trim_rtl_tb;
         rst_n = 1'b0;
         #1;
         tap_code = 16;
+        tap_ratio = test_ratio(16);
         lag = 0.0;
         run_state = 1'b0;
         repeat (RESET_CYCLES) @(posedge clk);
@@ -152,7 +171,8 @@ module trim_rtl_tb;
 
     // vout at a share of the step above V_H(c): vout = V_H(c) + share (V_H(c+1) - V_H(c))
     function automatic real placed(input int c, input real share);
-        return VOUT / (1.0 / ratio(c) + share * (1.0 / ratio(c + 1) - 1.0 / ratio(c)));
+        return VOUT / (1.0 / test_ratio(c)
+                       + share * (1.0 / test_ratio(c + 1) - 1.0 / test_ratio(c)));
     endfunction
 
     int seed = 20260611;
@@ -175,13 +195,13 @@ module trim_rtl_tb;
         end
         // a spread of offsets over and beyond the trim span, and of hysteresis
         for (k = 0; k < N_RANDOM; k++) begin
-            vth = VREF + uniform(-0.060, 0.062);
+            vth = (VREF + uniform(-0.060, 0.062)) * (1.0 + TEST_OFFSET);
             hyst = H_MAX * uniform(0.05, 1.0);
             run_case($sformatf("random %0d", k));
         end
         if (cases != N_CASES) $fatal(1, "trim_rtl_tb: %0d cases run, %0d planned", cases, N_CASES);
-        $display("cases: %0d, longest search %0d cycles (%.1f us)", cases, longest,
-                 longest * T_CLK / 1e3);
+        $display("cases: %0d, test offset %.2f %%, longest search %0d cycles (%.1f us)", cases,
+                 1e2 * TEST_OFFSET, longest, longest * T_CLK / 1e3);
         $display("failures = %0d", failures);
         $display("top_code_misses = %0d", top_code_misses);
         $display("near_threshold = %0d", near_threshold);

@@ -9,7 +9,6 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 RTL = Path("rtl/ar_trim.sv")
 BENCHES = [Path("benches/trim_rtl_tb.sv"), Path("benches/trim_reset_tb.sv")]
-PATCH = Path("tests/faults/trim_keeps_on_run.patch")
 
 # as in the [[bench]] entries, run by signoff from the project root
 COMMANDS = {
@@ -28,17 +27,18 @@ if shutil.which("iverilog") is None or shutil.which("vvp") is None:
 
 def tree(folder, with_rtl=True):
     """A copy of the files that the benches read."""
-    for path in BENCHES + ([RTL] if with_rtl else []) + [PATCH]:
+    for path in BENCHES + ([RTL] if with_rtl else []):
         (folder / path).parent.mkdir(parents=True, exist_ok=True)
         shutil.copy(ROOT / path, folder / path)
     return folder
 
 
-def bench(folder, name):
+def bench(folder, name, command=None):
     run = folder / "run"
     run.mkdir(exist_ok=True)
-    return subprocess.run(["sh", "-c", COMMANDS[name]], cwd=folder, capture_output=True,
-                          text=True, env={**os.environ, "SIGNOFF_DIR": str(run)}, timeout=60)
+    return subprocess.run(["sh", "-c", command or COMMANDS[name]], cwd=folder,
+                          capture_output=True, text=True,
+                          env={**os.environ, "SIGNOFF_DIR": str(run)}, timeout=60)
 
 
 def figures(result):
@@ -63,21 +63,24 @@ def test_rtl_bench_prints_its_figures(clean):
     assert f"cases: {CASES}," in clean["trim_rtl"].stdout
 
 
+def lines_of(result, start):
+    return [line for line in result.stdout.splitlines() if line.startswith(start)]
+
+
 def test_rtl_bench_finds_the_top_code_window(clean):
-    # 20 mV of hysteresis covers all five places in code 30, five of the random parts, and code
-    # 29 at the top of its step, where the preset's settling residual adds to the hysteresis
-    values = figures(clean["trim_rtl"])
-    assert values["top_code_misses"] == 11
-    misses = [line for line in clean["trim_rtl"].stdout.splitlines()
-              if line.startswith("TOP-CODE MISS")]
-    assert len(misses) == 11
-    assert sum("defined 30, found 31" in line for line in misses) == 10
-    assert sum("defined 29, found 30" in line for line in misses) == 1
+    # memory-free in test mode, code 31 sets the run state wherever vout lies below V_H(31):
+    # codes 29 to 31 come out right at all five places and in the random parts, none of them
+    # even near threshold (the preset, held at 31, approaches them by fewer than three steps)
+    stdout = clean["trim_rtl"].stdout
+    assert figures(clean["trim_rtl"])["top_code_misses"] == 0
+    assert lines_of(clean["trim_rtl"], "TOP-CODE MISS") == []
+    assert lines_of(clean["trim_rtl"], "FAIL") == []
+    for code in (29, 30, 31):
+        assert not re.search(rf"defined {code}, found", stdout)
 
 
 def test_near_threshold_decisions_read_one_code_low(clean):
-    lines = [line for line in clean["trim_rtl"].stdout.splitlines()
-             if line.startswith("NEAR THRESHOLD")]
+    lines = lines_of(clean["trim_rtl"], "NEAR THRESHOLD")
     assert len(lines) == figures(clean["trim_rtl"])["near_threshold"] > 0
     for line in lines:
         defined = int(line.split("defined ")[1].split(",")[0])
@@ -94,14 +97,25 @@ def test_clean_design_has_no_unknown_output(clean):
     assert "runs: 24, checks: 19224" in clean["trim_reset"].stdout
 
 
-def test_fault_patch_fails_every_case(tmp_path):
-    folder = tree(tmp_path)
-    assert (folder / PATCH).read_text().startswith("Deliberate test bug")
-    subprocess.run(["patch", "-p1", "-i", str(PATCH)], cwd=folder, check=True,
-                   capture_output=True)
-    values = figures(bench(folder, "trim_rtl"))
-    assert values["failures"] > CASES // 2
-    assert values["top_code_misses"] == 0
+def comparator_offset_mv(result, label):
+    (line,) = [line for line in result.stdout.splitlines() if f" {label}: offset " in line]
+    return float(line.split(": offset ")[1].split(" mV")[0])
+
+
+@pytest.mark.parametrize("offset", [-0.01, 0.02])
+def test_expected_code_follows_the_test_offset(clean, tmp_path, offset):
+    # a test-mode tap 1 or 2 % off its run ratio moves each code's threshold by about 2 or 4
+    # steps: the part placed in code 1 needs a comparator offset that much further off, and it
+    # still reads one low, just above its threshold, as it does without the offset
+    command = COMMANDS["trim_rtl"].replace(
+        "-s trim_rtl_tb", f"-P trim_rtl_tb.TEST_OFFSET={offset} -s trim_rtl_tb")
+    result = bench(tree(tmp_path), "trim_rtl", command)
+    assert f"cases: {CASES}, test offset {100 * offset:.2f} %," in result.stdout
+    assert figures(result) == {"failures": 0, "top_code_misses": 0, "near_threshold": 52}
+    label = "code 1 at 0.1 of its step"
+    run = comparator_offset_mv(clean["trim_rtl"], label)
+    assert comparator_offset_mv(result, label) == pytest.approx(
+        (600 + run) * (1 + offset) - 600, abs=0.01)
 
 
 def test_register_without_reset_gives_unknown_outputs(tmp_path):

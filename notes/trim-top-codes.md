@@ -21,3 +21,14 @@ code 29, so a part that needs code 30 is trimmed one step high. Only parts at th
 span (untrimmed about 8% low) are affected. A preset that forces the comparator into its run state
 in test mode (the tap pulled low for the preset step, or the hysteresis removed while test = 1)
 would remove the window. A self-checking bench of the logic keeps this case as a listed miss.
+
+## Closed by the comparator's test input
+
+While test = 1 the comparator holds its hysteresis current in the run-state position, so it trips
+at the upper threshold both ways and keeps no state. Any code whose V_H lies above VOUT reads run,
+code 31 included, and the trial at code 30 meets its own threshold. The logic is unchanged; the
+preset three codes above each trial stays for the settling of the tap. The logic's bench models
+the comparator memory-free in test mode, and the test-mode tap offset as a parameter
+(TEST_OFFSET, 0 for now) that the expected code follows: failures 0, top_code_misses 0 (11
+before), near_threshold 52 (the same cases as before), 416 cases. With the comparator's memory
+kept in test mode the same bench still returns the 11.
