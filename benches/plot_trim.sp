@@ -37,7 +37,7 @@ rref vrefs vref 10k
 xdut vout vin 0 en test tap trim0 trim1 trim2 trim3 trim4 sar0 sar1 sar2 sar3 sar4 ar_divider
 
 * the tap's load: the comparator, with its own load, the clock driver's gating latch
-xcmp vin 0 en vref tap cmpout ar_comp
+xcmp vin 0 en test vref tap cmpout ar_comp
 xln lout cmpout 0 0 sg13_lv_nmos w=0.15u l=0.13u
 xlp lout cmpout vin vin sg13_lv_pmos w=0.15u l=0.13u
 xwl cmpout 0 cparasitic c=2f

@@ -28,7 +28,7 @@ vref vrefs 0 0.6
 rref vrefs vref 10k
 
 xdut vout vin 0 en test tap trim0 trim1 trim2 trim3 trim4 sar0 sar1 sar2 sar3 sar4 ar_divider
-xcmp vin 0 en vref tap cmpout ar_comp
+xcmp vin 0 en test vref tap cmpout ar_comp
 xwl cmpout 0 cparasitic c=2f
 
 * pin drivers for the reference codes afterwards; 1 TOhm leaves the pins open in the transient

@@ -3,7 +3,7 @@
 Xdrv vin vss en test cmp ck ckb p1 p2 b1n b2n ar_clkdrv
 Xpump vin vout p1 p2 b1n b2n vss ar_pump
 Xdiv vout vin vss en test tap trim0 trim1 trim2 trim3 trim4 sar0 sar1 sar2 sar3 sar4 ar_divider
-Xcmp vin vss en vref tap cmp ar_comp
+Xcmp vin vss en test vref tap cmp ar_comp
 Xls vin vout vss in drv ar_lvlshift
 
 * rail decap, 100 pF in four equal units

@@ -221,7 +221,7 @@ def comp_deck(vdd, vout=VOUT):
         f"Vhold vhold 0 dc {number(vout)} ac 1",
         "Rhold vhold vout 10",
         "Xdiv vout vin 0 en test tap trim0 trim1 trim2 trim3 trim4 sar0 sar1 sar2 sar3 sar4 ar_divider",
-        "Xcmp vin 0 en vref tap cmp ar_comp",
+        "Xcmp vin 0 en test vref tap cmp ar_comp",
         *top_loads(TOP, ["tap", "cmp"]),
         # the kit's OSDI devices need the Sparse solver for .noise (KLU breaks it, kit notes)
         ".options sparse",

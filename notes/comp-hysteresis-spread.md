@@ -33,3 +33,24 @@ voltages 19 mV apart, against the 0.2 to 6.9 mV of the comparator bench's own ei
 different draw). The rail's limit cycle there took 1.66 us with 139 mV peak to peak at 10 uA
 (notes on sample 8's long cycle). The ripple row holds at the three corners without mismatch; over
 mismatch it would not hold in that sample. Still open: the comparator is unchanged.
+
+## Later: hysteresis by a current ratio
+
+The comparator was redesigned as the second plan asks. The cross-coupled loads are gone. A current
+i_h, four bias units in series (a quarter unit), sinks from the diode load a while out is high (the
+run state) or test is high, against a tail of five such units, so h = i_h / gm = 2 (1/20) n U_T at
+the input with the pair (8 um / 0.4 um, w/l 20) in weak inversion. The comp bench now measures the
+hysteresis at VOUT through the real divider at codes 0, 16 and 31 (static thresholds; notes on the
+ramp lag and on the fold):
+
+| corner | code 0 | code 16 | code 31 | at the input | delay, 2 mV |
+|---|---|---|---|---|---|
+| typ_1p20V_27C | 14.4 mV | 15.7 mV | 17.2 mV | 3.18 mV | 15.5 ns |
+| slow_1p08V_m20C | 11.9 mV | 13.0 mV | 14.2 mV | 2.56 mV | 24.7 ns |
+| fast_1p32V_85C | 17.8 mV | 19.4 mV | 21.3 mV | 3.92 mV | 12.4 ns |
+
+Eight mismatch samples at typical (one draw): 12.6 to 18.4 mV at VOUT over the three codes, 2.99 to
+3.36 mV at the input, against 0.2 to 6.9 mV at the input before. What spreads it is mostly the
+temperature (U_T) and the code; mismatch moves it by about 10 %. In test mode the rising and falling
+thresholds are 0.003 mV apart, and lie within 0.1 mV of the run-state threshold.
+
