@@ -173,19 +173,21 @@ if te17 > 1e-4
   let settle_lsb_us = 7.9
 end
 
-* sar path, test = 1, against the trim ratios
-let e5 = v(tap) - op1.r5*v(vout)
-let e26 = v(tap) - op1.r26*v(vout)
+* sar path, test = 1, against the trim ratios: the test offset, the same share at both codes
+let e5 = v(tap)/(op1.r5*v(vout)) - 1
+let e26 = v(tap)/(op1.r26*v(vout)) - 1
 meas tran se5 avg e5 from=47u to=48u
 meas tran se26 avg e26 from=55u to=56u
-let sar_err_uv = max(abs(se5), abs(se26))*1e6
+let test_offset_pct = 50*(se5 + se26)
+let test_offset_spread_pct = 100*abs(se5 - se26)
 
 let lag_c31_ns = lag[0]
 let lag_c0_ns = lag[1]
 let lag_c16_ns = lag[2]
 let lag_c16_fall_ns = lag[3]
 print tap_lag_ns lag_c31_ns lag_c0_ns lag_c16_ns lag_c16_fall_ns tap_track_pct
-print settle_us settle_1mv_us settle_16_us settle_lsb_us settle_end_uv sar_err_uv
+print settle_us settle_1mv_us settle_16_us settle_lsb_us settle_end_uv
+print test_offset_pct test_offset_spread_pct
 
 * shutdown: the tester lets go, en falls at 1 us, vout discharged, then the block's vin current
 alter rforce = 1e12

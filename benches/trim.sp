@@ -1,29 +1,25 @@
 trim: search at 27 C and VIN 1.20 V with the tester on VOUT, then regulation at the corner
-* A stimulus: scripts/trim_bench.py adds the models, the cells and the .control lines that run the
-* search, hold its code and regulate at the corner's VIN and temperature in the same ngspice run.
-* Sources named here are altered between the two transients by that script.
+* A stimulus: scripts/trim_bench.py adds the models, the cells and the .control lines of the
+* search, and alters the sources named here for the two regulations at the corner.
 .include ../cells/adaptrail.spice
 .include rail_clock.inc
 .include trim_cosim.inc
 
-* VIN ramps to 1.20 V for the search; the script sets the corner's VIN for the regulation
-Vin vin_s 0 pwl(0 0 0.2u 1.2)
+* VIN, en and test up from the operating point, so the search starts with the divider settled;
+* the script sets the corner's VIN and test low for the regulation
+Vin vin_s 0 pwl(0 1.2 1 1.2)
 Rin vin_s vin 0.5
-* en and test rise once VIN is up, as in the tester procedure
-Ven en_s 0 pwl(0 0 0.3u 0 0.3005u 1.2)
+Ven en_s 0 pwl(0 1.2 1 1.2)
 Ren en_s en 1k
-* test high for the search, low for the regulation
-Vtest test_s 0 pwl(0 0 0.3u 0 0.3005u 1.2)
+Vtest test_s 0 pwl(0 1.2 1 1.2)
 Rtest test_s test 1k
-* the trim logic's reset, pulsed by the tester once VIN is up
-Vrst rst_n_s 0 pwl(0 0 0.5u 0 0.501u {vlogic})
+* the trim logic's reset, released by the tester
+Vrst rst_n_s 0 pwl(0 0 0.1u 0 0.101u {vlogic})
 Rrst rst_n_s rst_n 1k
 
-* the tester: 3.00 V on VOUT through 100 ohm and a relay, closed for the search and opened 0.5 us
-* into the regulation. It ramps with VIN, so that the tap follows VOUT through its compensation
-* caps while the mux is still off; held at 3.00 V from the start, VOUT left the tap at its
-* operating point of VIN = 0, and the rail rose past 3.17 V once the relay opened
-Vtst tst_s 0 pwl(0 0 0.2u 3.0)
+* the tester: 3.00 V on VOUT through 100 ohm and a relay, closed for the search; in the regulation
+* it holds VOUT under the threshold until the relay opens
+Vtst tst_s 0 pwl(0 3.0 1 3.0)
 Stst tst_s vout rel 0 ar_tester_relay
 .model ar_tester_relay sw vt=0.5 vh=0.1 ron=100 roff=1e12
 Vrel rel 0 pwl(0 1 1 1)

@@ -73,7 +73,15 @@ xrl3 l2 l3 vss rhigh w=0.5u l=35.9u
 xrl4 l3 l4 vss rhigh w=0.5u l=35.9u
 xrl5 l4 l5 vss rhigh w=0.5u l=35.9u
 xrl6 l5 l6 vss rhigh w=0.5u l=35.9u
-xrl7 l6 vss vss rhigh w=0.5u l=35.9u
+xrl7 l6 lo vss rhigh w=0.5u l=35.9u
+
+* test offset, 6.1 kOhm
+* The search truncates to the highest code whose threshold lies at or below the forced 3.00 V, and
+* the rail regulates half its hysteresis below that threshold, so a trim at the bare ratio lands
+* about half a step plus half the hysteresis low. In test mode this segment lifts the tap by that
+* ratio (0.55 %); outside it the switch shorts the segment, about 0.02 % of the ratio at slow.
+xro lo vss vss rhigh w=1u l=4.02u
+xmo lo testb vss vss sg13_lv_nmos w=4u l=0.13u
 
 * string compensation, in the string's ratio with the mux load on t16 counted below
 * the upper string is compensated in three sections: each cap is large against its own section's
@@ -226,6 +234,7 @@ xmd vout enb vss vss sg13_hv_nmos w=2.7u l=0.6u
 * wire loads
 xwvout vout vss cparasitic c=5f
 xwtap tap vss cparasitic c=3f
+xwlo lo vss cparasitic c=2f
 xwsel vsel vss cparasitic c=3f
 xwenb enb vss cparasitic c=2f
 xwq0 q0 vss cparasitic c=4f

@@ -2,24 +2,28 @@
 
 The search runs at 27 C and VIN 1.20 V in test mode: the tester holds VOUT at 3.00 V and
 rtl/ar_trim.sv (Icarus, through d_cosim) searches the code, which is read from the sar pins. The
-regulation runs in a second ngspice at the corner's VIN and temperature, with the found code on
-the fuse pins: the tester's relay opens at 0.5 us, the rail regulates at the found code (the
-trimmed VOUT over one whole limit cycle), then at the nominal code 16 (the untrimmed error over
-one more); ngspice pauses at each edge of cmp, so each window ends with its cycle. Both decks include
-the same header, whose fixed seed gives the same mismatch draw, so a sample is trimmed and
-measured as one part.
+regulation runs at the corner's VIN and temperature in two more ngspice processes side by side,
+one with the found code on the fuse pins (the trimmed VOUT over one whole limit cycle) and one
+with the nominal code 16 (the untrimmed error over one whole cycle). ngspice pauses at each edge
+of cmp, so each window ends with its cycle. Every deck includes the same header, whose fixed seed
+gives the same mismatch draw, so a sample is trimmed and measured as one part.
+
+Each deck starts from its operating point with the supplies, en and the tester up, so the divider
+starts settled: no wake, and no wait for the tap's 0.6 us time constant. In the regulation the
+tester holds VOUT a little below the threshold that the search found, so the pump runs and charges
+its stages against the tester until the relay opens.
 
 The regulation runs without the co-simulator: a second start of Icarus in one ngspice process
-(the two transients of one deck) left three of eleven runs waiting on each other's threads for
-good, and d_cosim held the sar pins at 0 in the second transient anyway.
+left three of eleven runs waiting on each other's threads for good.
 
 Prints vout_trimmed_v, untrimmed_err_pct, code, regulation_retries, trimmed_cycle_us (the
 trimmed cycle's length), trimmed_ripple_mv (its peak to peak) and regulation_end_us (the simulated
-length of the regulation).
+length of the longer regulation).
 """
 import re
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
@@ -31,14 +35,26 @@ STIMULUS = ROOT / "benches" / "trim.sp"
 RTL = ROOT / "rtl" / "ar_trim.sv"
 DESIGN = "ar_trim.vvp"
 SEARCH = "trim_search.txt"
-FIGURES = "trim_figures.txt"
 
 TRIM_TEMP = 27.0
 NOMINAL_CODE = 16
 TARGET = 3.00
 CLOCK = 50e-9
-RESET_END = 0.5e-6          # the stimulus releases rst_n here
-RELAY_OPEN = 0.5e-6         # regulation: the tester lets go of VOUT
+RESET_END = 0.1e-6          # the stimulus releases rst_n here
+# regulation: the tester starts HOLD_ABOVE over the expected threshold, so the operating point has
+# the pump stopped (with cmp high and the clock pins static it did not converge), steps to
+# HOLD_BELOW under it at HOLD_STEP and holds VOUT there until RELAY_OPEN, about five clock cycles
+# of pumping against it; each window starts at the first rise of cmp after WINDOW_FROM, once the
+# rail has reached its threshold and fallen back
+HOLD_ABOVE = 0.1
+HOLD_BELOW = 0.05
+HOLD_STEP = 20e-9
+RELAY_OPEN = 0.3e-6
+WINDOW_FROM = 0.35e-6
+# nominal divider, for the expected threshold at code 16 from the found code: lower string and
+# trim step (cells/ar_divider.spice); an estimate off by more than HOLD_BELOW fails the run
+LOWER_STRING = 7 * 116.6e3
+TRIM_STEP = 5.3e3
 # largest step of the regulation transient: a larger one lets a Newton iterate of the kit's PSP
 # model diverge at a comparator or clock edge and the run stop (kit notes, timestep too small)
 MAX_STEP = 0.1e-9
@@ -46,32 +62,28 @@ MAX_STEP = 0.1e-9
 # the same seed and so the same mismatch draw, at a shorter step, which takes another path
 # through the edge where it stopped, and once more at a shorter one still
 RETRY_STEPS = (0.07e-9, 0.05e-9)
-# in the search the pump and its doubler are stopped, and only the wake needs the short step:
-# a breakpoint train on a source of its own holds it there (notes/sim-timestep-too-small.md)
-SEARCH_STEP = 0.5e-9
-WAKE_TRAIN = (0.29e-6, 0.6e-6, 50e-12)
+# in the search the pump and its doubler are stopped and the deck starts awake, so nothing
+# switches fast but the clock pins and the comparator at its decisions: at typical 2 ns took 173
+# CPU s against 280 s at 0.5 ns, with the same code and sar levels; a search that still stops is
+# run again at SEARCH_RETRY_STEP
+SEARCH_STEP = 2e-9
+SEARCH_RETRY_STEP = 0.5e-9
 READ_BEFORE = 5e-9          # sar holds the code a clock cycle before done rises
-# The regulation measures one whole limit cycle at the found code and one at code 16, each from
-# the first rise of cmp after its start to the second. ngspice pauses at each edge of cmp (stop
-# when, then resume), so each window ends with its cycle, however long: trimmed cycles took 0.28
-# to 1.15 us at 10 uA, and 1.66 us in mismatch sample 8, whose first cycle after the wake took
-# 1.94 us (notes/trim-sample8-long-cycle.md).
-# The tap settles for about 1.5 us after the wake, so the first bursts after the relay opens
-# reach about 90 mV below the threshold: the trimmed window starts at TRIMMED_FROM.
-TRIMMED_FROM = 2.0e-6
-# code 16 follows the trimmed cycle at once; a step of a few codes settles at the tap to about
-# 1 mV (5 mV at VOUT) in 1 us (notes/divider-code-settling.md), and then the untrimmed window starts
-CODE_SETTLE = 1.0e-6
+# Each regulation measures one whole limit cycle, from the first rise of cmp after WINDOW_FROM to
+# the second. ngspice pauses at each edge of cmp (stop when, then resume), so each window ends with
+# its cycle, however long: trimmed cycles took 0.28 to 1.15 us at 10 uA, and 1.66 us in mismatch
+# sample 8 (notes/trim-sample8-long-cycle.md).
 # the longest regulation: a window whose second rise has not come by then fails the run
-STOP = 16e-6
+STOP = 8e-6
 TESTER_TOLERANCE = 0.01     # V: the tester must hold VOUT this close to 3.00 V in the search
 LEVEL_TOLERANCE = 0.1       # share of VLOGIC: a sar pin further from its level is no logic level
 
 SAVED = ["vout", "cmp", "test", "done", "sar0", "sar1", "sar2", "sar3", "sar4"]
 REGULATION_SAVED = ["vout", "cmp", "test"]
 SEARCH_NAMES = ["search_done", "code", "tester_vout", "s0", "s1", "s2", "s3", "s4"]
-FIGURE_NAMES = ["t_from", "t_t1", "t_t2", "t_mean", "t_vmax", "t_vmin", "u_from", "u_t1", "u_t2", "u_mean",
-                "test_high"]
+# the two regulations: the found code's (trimmed) and code 16's (untrimmed), each in its own file
+WINDOWS = {"t": "trim_found.txt", "u": "trim_nominal.txt"}
+WINDOW_NAMES = ["w_from", "w_t1", "w_t2", "w_mean", "w_vmax", "w_vmin", "hold_cmp", "test_high"]
 
 
 def settle_cycles(source):
@@ -87,16 +99,6 @@ def search_time(settle):
     return RESET_END + (4 + 5 * 2 * settle) * CLOCK + 1e-6
 
 
-def train(start, end, spacing):
-    """A PWL source whose corners hold the simulation step at spacing from start to end."""
-    count = int(round((end - start) / spacing))
-    points = [f"{number(start + k * spacing)} {k % 2}" for k in range(count + 1)]
-    lines = ["Vwake_train wake_train 0 pwl(0 0"]
-    lines += ["+ " + " ".join(points[k:k + 16]) for k in range(0, len(points), 16)]
-    lines[-1] += ")"
-    return lines + ["Rwake_train wake_train 0 1k"]
-
-
 def bits(code):
     """The five bits of a code, LSB first."""
     if code != int(code) or not 0 <= code <= 31:
@@ -108,12 +110,15 @@ def number(value):
     return f"{value:.6g}"
 
 
-def window(prefix, half):
-    """Mean VOUT over one whole limit cycle from {prefix}_from: first to second rise of cmp."""
+def window(half):
+    """Mean VOUT, its highest and lowest over one whole limit cycle from WINDOW_FROM: first to
+    second rise of cmp."""
     return [
-        f"meas tran {prefix}_t1 when v(cmp)={number(half)} rise=1 td=$&{prefix}_from",
-        f"meas tran {prefix}_t2 when v(cmp)={number(half)} rise=2 td=$&{prefix}_from",
-        f"meas tran {prefix}_mean avg v(vout) from=$&{prefix}_t1 to=$&{prefix}_t2",
+        f"meas tran w_t1 when v(cmp)={number(half)} rise=1 td={number(WINDOW_FROM)}",
+        f"meas tran w_t2 when v(cmp)={number(half)} rise=2 td={number(WINDOW_FROM)}",
+        "meas tran w_mean avg v(vout) from=$&w_t1 to=$&w_t2",
+        "meas tran w_vmax max v(vout) from=$&w_t1 to=$&w_t2",
+        "meas tran w_vmin min v(vout) from=$&w_t1 to=$&w_t2",
     ]
 
 
@@ -140,7 +145,7 @@ def one_cycle(half):
     return [*resume_until(*low), *resume_until(*high), *resume_until(*low), *resume_until(*high)]
 
 
-def search_control(vlogic, settle):
+def search_control(vlogic, settle, step=SEARCH_STEP):
     """The .control lines of the search."""
     # only the nodes that the figures read: the whole circuit at a 0.1 ns step otherwise keeps
     # several GB a run, and eleven runs side by side ran the machine out of memory
@@ -152,7 +157,7 @@ def search_control(vlogic, settle):
         # the search ends where done rises, a clock cycle after the code reaches sar; a search
         # that never raises done runs to its longest time and fails in decode
         f"stop when v(done) > {number(vlogic / 2)}",
-        f"tran 1n {number(search_time(settle))} 0 {number(SEARCH_STEP)}",
+        f"tran 1n {number(search_time(settle))} 0 {number(step)}",
         "delete all",
         keep,
     ]
@@ -172,57 +177,52 @@ def search_control(vlogic, settle):
     return lines
 
 
-def regulation(vdd, temp, fuses, step):
-    """The regulation at the corner: VIN, en, test low, the relay opening and the found code on
-    the fuse pins (fuses, LSB first); one whole limit cycle from TRIMMED_FROM, then code 16 and,
-    CODE_SETTLE later, one whole cycle more."""
+def expected_threshold(found, code):
+    """VOUT's threshold at code, expected from the search, which put the found code's at about
+    TARGET: the nominal ratio of the lower strings below the two taps."""
+    below = [LOWER_STRING + (31 - c) * TRIM_STEP for c in (found, code)]
+    return TARGET * below[0] / below[1]
+
+
+def regulation(vdd, temp, fuses, expected, step):
+    """The regulation at the corner: VIN, en and the code on the fuse pins (fuses, LSB first) from
+    the operating point, test low; the tester steps from above the expected threshold to below it,
+    the relay opens at RELAY_OPEN, and one whole limit cycle is measured from WINDOW_FROM."""
     half = vdd / 2
+    above, below = number(expected + HOLD_ABOVE), number(expected - HOLD_BELOW)
     lines = [
-        f"alter @vin[pwl] = [ 0 0 0.2u {number(vdd)} ]",
-        f"alter @ven[pwl] = [ 0 0 0.2u {number(vdd)} ]",
+        f"alter @vin[pwl] = [ 0 {number(vdd)} 1 {number(vdd)} ]",
+        f"alter @ven[pwl] = [ 0 {number(vdd)} 1 {number(vdd)} ]",
         "alter @vtest[pwl] = [ 0 0 1 0 ]",
+        f"alter @vtst[pwl] = [ 0 {above} {number(HOLD_STEP)} {above} {number(2 * HOLD_STEP)} {below} 1 {below} ]",
         f"alter @vrel[pwl] = [ 0 1 {number(RELAY_OPEN)} 1 {number(RELAY_OPEN + 10e-9)} 0 ]",
     ]
-    lines += [f"alter @vt{k}[pwl] = [ 0 0 0.2u {fuse} ]" for k, fuse in enumerate(fuses)]
+    lines += [f"alter @vt{k}[pwl] = [ 0 {fuse} 1 {fuse} ]" for k, fuse in enumerate(fuses)]
     lines += [
         f"option temp={number(temp)}",
-        f"stop when time > {number(TRIMMED_FROM)}",
+        # KLU met a singular matrix in the gmin steps of this operating point (the clock driver's
+        # header, at typical); Sparse converged at once to the same point, at about 15 % more CPU
+        "option sparse",
+        f"stop when time > {number(WINDOW_FROM)}",
         f"tran 1n {number(STOP)} 0 {number(step)}",
-        # defined once the transient's plot is the current one, so that print names them plainly
-        f"let t_from = {number(TRIMMED_FROM)}",
-        "let u_from = 0",
-        f"let ok = (time{LAST} gt {number(TRIMMED_FROM)}) and (time{LAST} lt {number(STOP * (1 - 1e-6))})",
-        *one_cycle(half),
-        # code 16 from here, over 1 ns as the fuse pins would switch
-        "if ok",
-        f"let code_at = time{LAST}",
-        "let code_end = code_at + 1n",
-        f"let u_from = code_at + {number(CODE_SETTLE)}",
-    ]
-    for k, (fuse, nominal) in enumerate(zip(fuses, bits(NOMINAL_CODE))):
-        lines.append(f"alter @vt{k}[pwl] = [ 0 0 0.2u {fuse} $&code_at {fuse} $&code_end "
-                     f"{number(nominal * vdd)} ]")
-    lines += [
-        "end",
-        *resume_until("time > $&u_from", f"time{LAST} gt u_from"),
+        f"let ok = (time{LAST} gt {number(WINDOW_FROM)}) and (time{LAST} lt {number(STOP * (1 - 1e-6))})",
         *one_cycle(half),
         "delete all",
-        *window("t", half),
-        # the trimmed cycle's peak to peak, a figure of its own (the ripple row is the top_reg
-        # bench's at code 16 and the three corners; this one follows the found code and mismatch)
-        "meas tran t_vmax max v(vout) from=$&t_t1 to=$&t_t2",
-        "meas tran t_vmin min v(vout) from=$&t_t1 to=$&t_t2",
-        *window("u", half),
+        # defined once the transient's plot is the current one, so that print names them plainly
+        f"let w_from = {number(WINDOW_FROM)}",
+        *window(half),
+        # the pump ran against the tester, so its stages were charged when the relay opened
+        f"meas tran hold_cmp find v(cmp) at={number(RELAY_OPEN)}",
         f"let test_high = vecmax(v(test)) gt {number(half)}",
-        f"print {' '.join(FIGURE_NAMES)} > {FIGURES}",
     ]
     return lines
 
 
-def regulation_control(vdd, temp, code, step):
-    """The .control lines of the regulation at the found code."""
+def regulation_control(vdd, temp, code, expected, step, figures):
+    """The .control lines of a regulation at code, its window written to figures."""
     fuses = [number(bit * vdd) for bit in bits(code)]
-    return ["set numdgt=8", f"save {' '.join(REGULATION_SAVED)}", *regulation(vdd, temp, fuses, step)]
+    return ["set numdgt=8", f"save {' '.join(REGULATION_SAVED)}", *regulation(vdd, temp, fuses, expected, step),
+            f"print {' '.join(WINDOW_NAMES)} > {figures}"]
 
 
 def regulation_body(body):
@@ -251,29 +251,35 @@ def decode(search, vlogic):
     return code
 
 
-def whole_cycles(values, prefix):
+def whole_cycles(values, which):
     """Mean VOUT over one limit cycle, which must start after its window's start and close
     before the end of the regulation."""
-    start, first, last = values[f"{prefix}_from"], values[f"{prefix}_t1"], values[f"{prefix}_t2"]
+    start, first, last = values["w_from"], values["w_t1"], values["w_t2"]
     if not 0 < start <= first < last <= STOP:
-        raise SpiceError(f"the {prefix} window's cycle runs from {first:.4g} s to {last:.4g} s, "
+        raise SpiceError(f"the {which} window's cycle runs from {first:.4g} s to {last:.4g} s, "
                          f"outside {start:.4g} s to {STOP:.4g} s")
-    return values[f"{prefix}_mean"]
+    return values["w_mean"]
 
 
-def figures(search, values, vlogic):
-    code = decode(search, vlogic)
+def checked(values, which, vdd):
+    """A regulation's window, refused where test was high or the pump did not run against the
+    tester (its stages then start the window uncharged)."""
     if values["test_high"] != 0:
-        raise SpiceError("test was high in the regulation")
-    trimmed = whole_cycles(values, "t")
-    if values["u_from"] < values["t_t2"] + CODE_SETTLE * (1 - 1e-6):
-        raise SpiceError(f"the untrimmed window starts at {values['u_from']:.4g} s, less than "
-                         f"{CODE_SETTLE:.2g} s after the trimmed cycle ends at {values['t_t2']:.4g} s")
-    untrimmed = whole_cycles(values, "u")
+        raise SpiceError(f"test was high in the {which} regulation")
+    if values["hold_cmp"] < vdd / 2:
+        raise SpiceError(f"cmp was low at the relay's opening in the {which} regulation: the tester "
+                         f"held VOUT above the threshold")
+    return whole_cycles(values, which)
+
+
+def figures(search, found, nominal, vlogic, vdd):
+    code = decode(search, vlogic)
+    trimmed = checked(found, "trimmed", vdd)
+    untrimmed = checked(nominal, "untrimmed", vdd)
     return {"vout_trimmed_v": trimmed, "untrimmed_err_pct": (untrimmed - TARGET) / TARGET * 100,
-            "code": code, "trimmed_cycle_us": (values["t_t2"] - values["t_t1"]) * 1e6,
-            "trimmed_ripple_mv": (values["t_vmax"] - values["t_vmin"]) * 1e3,
-            "regulation_end_us": values["u_t2"] * 1e6}
+            "code": code, "trimmed_cycle_us": (found["w_t2"] - found["w_t1"]) * 1e6,
+            "trimmed_ripple_mv": (found["w_vmax"] - found["w_vmin"]) * 1e3,
+            "regulation_end_us": max(found["w_t2"], nominal["w_t2"]) * 1e6}
 
 
 def run(folder, vdd, temp, vlogic, header=None, netlist=None):
@@ -281,31 +287,49 @@ def run(folder, vdd, temp, vlogic, header=None, netlist=None):
     settle = settle_cycles(spicerun.existing(RTL, "trim logic").read_text())
     subprocess.run(["iverilog", "-g2012", "-s", "ar_trim", "-o", str(folder / DESIGN), str(RTL)], check=True)
     title, body = spicerun.read_stimulus(STIMULUS)
-    for name in (SEARCH, FIGURES):
+    for name in (SEARCH, *WINDOWS.values()):
         (folder / name).unlink(missing_ok=True)
 
     # search
-    deck = spicerun.write_deck(folder / "trim_run.sp", title, [*body, *train(*WAKE_TRAIN)],
-                               search_control(vlogic, settle), header, netlist)
     spicerun.existing(folder / DESIGN, "the Icarus design")
-    text = spicerun.run(deck, folder / "trim_run.log", folder)
+    search_retries = 0
+    for step in (SEARCH_STEP, SEARCH_RETRY_STEP):
+        deck = spicerun.write_deck(folder / "trim_run.sp", title, body, search_control(vlogic, settle, step),
+                                   header, netlist)
+        log = folder / "trim_run.log"
+        try:
+            text = spicerun.run(deck, log, folder)
+            break
+        except SpiceError:
+            if step == SEARCH_RETRY_STEP or not stopped(log.read_text(errors="replace") if log.exists() else ""):
+                raise
+            search_retries += 1
     check_temperatures(text, TRIM_TEMP)
     search = spicerun.read_values(folder / SEARCH, SEARCH_NAMES)
     code = decode(search, vlogic)
 
-    retries = regulate(folder, title, body, vdd, temp, code, header, netlist)
-    values = spicerun.read_values(folder / FIGURES, FIGURE_NAMES)
-    return {**figures(search, values, vlogic), "regulation_retries": retries}
+    # the found code and code 16 side by side, one thread each
+    jobs = {"t": code, "u": NOMINAL_CODE}
+    with ThreadPoolExecutor(len(jobs)) as pool:
+        retries = {which: pool.submit(regulate, folder, title, body, vdd, temp, at,
+                                      expected_threshold(code, at), which, header, netlist)
+                   for which, at in jobs.items()}
+    retries = {which: job.result() for which, job in retries.items()}
+    found, nominal = (spicerun.read_values(folder / WINDOWS[which], WINDOW_NAMES) for which in jobs)
+    return {**figures(search, found, nominal, vlogic, vdd), "regulation_retries": sum(retries.values()),
+            "search_retries": search_retries}
 
 
-def regulate(folder, title, body, vdd, temp, code, header=None, netlist=None):
-    """The regulation at the corner in an ngspice of its own, run again at a shorter step where
-    it stopped; returns the number of such runs."""
+def regulate(folder, title, body, vdd, temp, code, expected, which, header=None, netlist=None):
+    """A regulation at code in an ngspice of its own, run again at a shorter step where it
+    stopped; returns the number of such runs."""
     retries = 0
+    name = Path(WINDOWS[which]).stem
     for step in (MAX_STEP, *RETRY_STEPS):
-        deck = spicerun.write_deck(folder / "trim_regulation.sp", title, regulation_body(body),
-                                   regulation_control(vdd, temp, code, step), header, netlist)
-        log = folder / "trim_regulation.log"
+        deck = spicerun.write_deck(folder / f"{name}.sp", title, regulation_body(body),
+                                   regulation_control(vdd, temp, code, expected, step, WINDOWS[which]),
+                                   header, netlist)
+        log = folder / f"{name}.log"
         try:
             text = spicerun.run(deck, log, folder)
             break
@@ -349,6 +373,7 @@ def main():
     print(f"untrimmed_err_pct = {found['untrimmed_err_pct']:.3f}")
     print(f"code = {found['code']}")
     print(f"regulation_retries = {found['regulation_retries']}")
+    print(f"search_retries = {found['search_retries']}")
     print(f"trimmed_cycle_us = {found['trimmed_cycle_us']:.3f}")
     print(f"trimmed_ripple_mv = {found['trimmed_ripple_mv']:.1f}")
     print(f"regulation_end_us = {found['regulation_end_us']:.3f}")

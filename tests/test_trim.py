@@ -24,10 +24,13 @@ def search(pins, **changed):
     return values
 
 
-def regulation(untrimmed=3.06, trimmed=3.01, **changed):
-    values = {"t_from": 2.0e-6, "t_t1": 2.1e-6, "t_t2": 2.8e-6, "t_mean": trimmed,
-              "t_vmax": trimmed + 0.03, "t_vmin": trimmed - 0.05,
-              "u_from": 3.8e-6, "u_t1": 4.2e-6, "u_t2": 4.9e-6, "u_mean": untrimmed, "test_high": 0.0}
+VDD = 1.08
+
+
+def window(mean, t1=0.5e-6, t2=1.2e-6, **changed):
+    """A regulation's window file: one whole cycle from t1 to t2, 80 mV peak to peak."""
+    values = {"w_from": trim_bench.WINDOW_FROM, "w_t1": t1, "w_t2": t2, "w_mean": mean,
+              "w_vmax": mean + 0.03, "w_vmin": mean - 0.05, "hold_cmp": VDD, "test_high": 0.0}
     values.update(changed)
     return values
 
@@ -66,34 +69,53 @@ def test_decode_refuses_no_done_and_a_loose_tester():
 
 
 def test_figures_keep_the_sign_of_the_error():
-    high = trim_bench.figures(search(12), regulation(untrimmed=3.06), VLOGIC)
+    high = trim_bench.figures(search(12), window(3.01), window(3.06), VLOGIC, VDD)
     assert high["untrimmed_err_pct"] == pytest.approx(2.0)
     assert high["vout_trimmed_v"] == pytest.approx(3.01)
     assert high["code"] == 12
-    low = trim_bench.figures(search(20), regulation(untrimmed=2.97), VLOGIC)
+    low = trim_bench.figures(search(20), window(3.01), window(2.97), VLOGIC, VDD)
     assert low["untrimmed_err_pct"] == pytest.approx(-1.0)
+    assert low["vout_trimmed_v"] == pytest.approx(3.01)
 
 
 def test_figures_refuse_a_window_that_is_not_closed_in_time():
     # a cycle that starts before its window, ends before it starts or after the regulation
-    with pytest.raises(SpiceError, match="window"):
-        trim_bench.figures(search(12), regulation(t_t1=1.9e-6), VLOGIC)
-    with pytest.raises(SpiceError, match="window"):
-        trim_bench.figures(search(12), regulation(u_t2=4.1e-6), VLOGIC)
-    with pytest.raises(SpiceError, match="window"):
-        trim_bench.figures(search(12), regulation(u_t2=trim_bench.STOP + 1e-9), VLOGIC)
-    # the untrimmed window must start CODE_SETTLE after the trimmed cycle
-    with pytest.raises(SpiceError, match="untrimmed window starts"):
-        trim_bench.figures(search(12), regulation(u_from=3.5e-6), VLOGIC)
-    found = trim_bench.figures(search(12), regulation(), VLOGIC)
+    early = trim_bench.WINDOW_FROM - 1e-8
+    for found, nominal in ((window(3.01, t1=early), window(3.0)), (window(3.01), window(3.0, t1=early))):
+        with pytest.raises(SpiceError, match="window"):
+            trim_bench.figures(search(12), found, nominal, VLOGIC, VDD)
+    with pytest.raises(SpiceError, match="untrimmed window"):
+        trim_bench.figures(search(12), window(3.01), window(3.0, t2=0.4e-6), VLOGIC, VDD)
+    with pytest.raises(SpiceError, match="trimmed window"):
+        trim_bench.figures(search(12), window(3.01, t2=trim_bench.STOP + 1e-9), window(3.0), VLOGIC, VDD)
+    # the longer regulation's end, in either order
+    found = trim_bench.figures(search(12), window(3.01), window(3.0, t2=2.5e-6), VLOGIC, VDD)
     assert found["trimmed_cycle_us"] == pytest.approx(0.7)
     assert found["trimmed_ripple_mv"] == pytest.approx(80.0)
-    assert found["regulation_end_us"] == pytest.approx(4.9)
+    assert found["regulation_end_us"] == pytest.approx(2.5)
+    found = trim_bench.figures(search(12), window(3.01, t2=2.5e-6), window(3.0), VLOGIC, VDD)
+    assert found["trimmed_cycle_us"] == pytest.approx(2.0)
+    assert found["regulation_end_us"] == pytest.approx(2.5)
 
 
-def test_figures_refuse_test_high_in_the_regulation():
-    with pytest.raises(SpiceError, match="test"):
-        trim_bench.figures(search(12), regulation(test_high=1.0), VLOGIC)
+def test_figures_refuse_test_high_or_a_tester_above_the_threshold():
+    for found, nominal in ((window(3.01, test_high=1.0), window(3.0)), (window(3.01), window(3.0, test_high=1.0))):
+        with pytest.raises(SpiceError, match="test"):
+            trim_bench.figures(search(12), found, nominal, VLOGIC, VDD)
+    # cmp low as the relay opens: the pump stood still against the tester
+    for found, nominal in ((window(3.01, hold_cmp=0.01), window(3.0)), (window(3.01), window(3.0, hold_cmp=0.01))):
+        with pytest.raises(SpiceError, match="relay"):
+            trim_bench.figures(search(12), found, nominal, VLOGIC, VDD)
+
+
+def test_expected_threshold_follows_the_found_code():
+    assert trim_bench.expected_threshold(16, 16) == pytest.approx(trim_bench.TARGET)
+    # a part trimmed to code 12 regulates high at code 16: 19 steps below the tap against 15
+    high = trim_bench.expected_threshold(12, 16)
+    assert high == pytest.approx(3.0 * (816.2e3 + 19 * 5.3e3) / (816.2e3 + 15 * 5.3e3), rel=1e-6)
+    assert high == pytest.approx(3.071, abs=1e-3)
+    assert trim_bench.expected_threshold(20, 16) == pytest.approx(3.0 * (816.2e3 + 11 * 5.3e3) / (816.2e3 + 15 * 5.3e3))
+    assert trim_bench.expected_threshold(20, 16) < 3.0
 
 
 def test_temperatures_of_each_run_are_checked():
@@ -151,25 +173,25 @@ def sawtooth_rail(period, end, low=2.97, high=3.07, first=0.25e-6):
     ]
 
 
-def regulation_stand_in(tmp_path, period):
-    """The regulation's control lines on stand-in sources: cmp and VOUT as sawtooth_rail, and the
+def regulation_stand_in(tmp_path, period, code=19):
+    """A regulation's control lines on stand-in sources: cmp and VOUT as sawtooth_rail, and the
     sources that the regulation alters, each into a resistor."""
-    sources = ["vin", "ven", "vtest", "vrel", "vt0", "vt1", "vt2", "vt3", "vt4"]
+    sources = ["vin", "ven", "vtest", "vtst", "vrel", "vt0", "vt1", "vt2", "vt3", "vt4"]
     deck = tmp_path / "regulation.sp"
     deck.write_text("\n".join([
         "regulation stand-in",
         *sawtooth_rail(period, trim_bench.STOP),
         *[f"{name} n{name} 0 pwl(0 0 1 0)\nR{name} n{name} 0 1k" for name in sources],
-        "Vtst test 0 0",
+        "Vtestpin test 0 0",
         ".control",
-        # the regulation saves VOUT, cmp and test alone; the fuse pins are read here too
-        *[line + (" nvt0 nvt4" if line.startswith("save ") else "")
-          for line in trim_bench.regulation_control(1.2, 27.0, 19, 1e-9)],
-        "meas tran pin0_before find v(nvt0) at=$&t_t2",
-        "let after = u_from - 0.5u",
-        "meas tran pin0_after find v(nvt0) at=$&after",
-        "meas tran pin4_after find v(nvt4) at=$&after",
-        "print pin0_before pin0_after pin4_after > pins.txt",
+        # the regulation saves VOUT, cmp and test alone; the fuse pins and the tester are read too
+        *[line + (" nvt0 nvt2 nvt4 nvtst" if line.startswith("save ") else "")
+          for line in trim_bench.regulation_control(1.2, 27.0, code, 2.98, 1e-9, "window.txt")],
+        "meas tran pin0 find v(nvt0) at=$&w_t2",
+        "meas tran pin2 find v(nvt2) at=$&w_t2",
+        "meas tran pin4 find v(nvt4) at=$&w_t2",
+        "meas tran hold find v(nvtst) at=$&w_t2",
+        "print pin0 pin2 pin4 hold > pins.txt",
         ".endc",
         ".end",
     ]) + "\n")
@@ -177,58 +199,40 @@ def regulation_stand_in(tmp_path, period):
     assert done.returncode == 0, done.stdout + done.stderr
     spicerun.check_errors(done.stdout + done.stderr, deck)
     trim_bench.check_temperatures(done.stdout + done.stderr, 27.0)
-    values = spicerun.read_values(tmp_path / trim_bench.FIGURES, trim_bench.FIGURE_NAMES)
-    return values, spicerun.read_values(tmp_path / "pins.txt", ["pin0_before", "pin0_after", "pin4_after"])
+    values = spicerun.read_values(tmp_path / "window.txt", trim_bench.WINDOW_NAMES)
+    return values, spicerun.read_values(tmp_path / "pins.txt", ["pin0", "pin2", "pin4", "hold"])
 
 
-def test_regulation_pauses_close_each_window_with_its_cycle(tmp_path):
+def test_regulation_pauses_close_its_window_with_its_cycle(tmp_path):
     values, pins = regulation_stand_in(tmp_path, 0.5e-6)
-    # from 2 us the next rises are at 2.25 and 2.75 us; code 16 there, and from 3.75 us the
-    # window waits for the rises at 4.25 and 4.75 us
-    assert values["t_t1"] == pytest.approx(2.25e-6, abs=5e-9)
-    assert values["t_t2"] == pytest.approx(2.75e-6, abs=5e-9)
-    assert values["u_from"] == pytest.approx(2.75e-6 + trim_bench.CODE_SETTLE, abs=5e-9)
-    assert values["u_t1"] == pytest.approx(4.25e-6, abs=5e-9)
-    assert values["u_t2"] == pytest.approx(4.75e-6, abs=5e-9)
-    assert trim_bench.whole_cycles(values, "t") == pytest.approx(3.02, abs=2e-3)
-    assert trim_bench.whole_cycles(values, "u") == pytest.approx(3.02, abs=2e-3)
-    # the sawtooth runs from 2.97 V to 3.07 V: 100 mV peak to peak over the trimmed cycle
-    found = trim_bench.figures(search(19), values, VLOGIC)
+    # from WINDOW_FROM (0.35 us) the next rises are at 0.75 and 1.25 us
+    assert values["w_t1"] == pytest.approx(0.75e-6, abs=5e-9)
+    assert values["w_t2"] == pytest.approx(1.25e-6, abs=5e-9)
+    assert trim_bench.whole_cycles(values, "trimmed") == pytest.approx(3.02, abs=2e-3)
+    # the sawtooth runs from 2.97 V to 3.07 V: 100 mV peak to peak over the cycle
+    found = trim_bench.figures(search(19), values, values, VLOGIC, 1.2)
     assert found["trimmed_ripple_mv"] == pytest.approx(100.0, abs=1.0)
-    # code 19 (pins 0, 1 and 4) before the code step, code 16 (pin 4 alone) after it
-    assert pins["pin0_before"] == pytest.approx(1.2, abs=1e-3)
-    assert pins["pin0_after"] == pytest.approx(0.0, abs=1e-3)
-    assert pins["pin4_after"] == pytest.approx(1.2, abs=1e-3)
+    # code 19 (pins 0, 1 and 4) on the fuse pins all through, the tester at its hold voltage
+    assert pins["pin0"] == pytest.approx(1.2, abs=1e-3)
+    assert pins["pin2"] == pytest.approx(0.0, abs=1e-3)
+    assert pins["pin4"] == pytest.approx(1.2, abs=1e-3)
+    assert pins["hold"] == pytest.approx(2.98 - trim_bench.HOLD_BELOW, abs=1e-3)
+    # cmp is high (the pulse's first 0.4 period) as the relay opens at 0.3 us
+    assert values["hold_cmp"] == pytest.approx(1.2, abs=1e-3)
 
 
 def test_regulation_waits_for_a_long_cycle(tmp_path):
-    # a 2.2 us cycle, as in mismatch sample 8: rises at 2.45 and 4.65 us, then 8.85 and 11.05 us
-    values, _ = regulation_stand_in(tmp_path, 2.2e-6)
-    assert values["t_t1"] == pytest.approx(2.45e-6, abs=5e-9)
-    assert values["t_t2"] == pytest.approx(4.65e-6, abs=5e-9)
-    assert values["u_t1"] == pytest.approx(6.85e-6, abs=5e-9)
-    assert values["u_t2"] == pytest.approx(9.05e-6, abs=5e-9)
-    assert trim_bench.whole_cycles(values, "u") == pytest.approx(3.02, abs=2e-3)
+    # a 2.2 us cycle, as in mismatch sample 8: rises at 2.45 and 4.65 us
+    values, _ = regulation_stand_in(tmp_path, 2.2e-6, code=16)
+    assert values["w_t1"] == pytest.approx(2.45e-6, abs=5e-9)
+    assert values["w_t2"] == pytest.approx(4.65e-6, abs=5e-9)
+    assert trim_bench.whole_cycles(values, "untrimmed") == pytest.approx(3.02, abs=2e-3)
 
 
 def test_regulation_that_never_closes_its_window_fails(tmp_path):
     # cmp rises once every 20 us: the second rise never comes before STOP
     with pytest.raises((AssertionError, SpiceError)):
         regulation_stand_in(tmp_path, 20e-6)
-
-
-def test_wake_train_holds_its_spacing_over_its_span():
-    lines = trim_bench.train(0.3e-6, 0.4e-6, 50e-12)
-    assert lines[0].startswith("Vwake_train wake_train 0 pwl(0 0")
-    assert lines[-1] == "Rwake_train wake_train 0 1k"
-    values = [float(v) for line in lines[1:-1] for v in line.lstrip("+ ").rstrip(")").split()]
-    times, levels = values[0::2], values[1::2]
-    assert len(times) == 2001
-    assert times[0] == pytest.approx(0.3e-6) and times[-1] == pytest.approx(0.4e-6)
-    steps = [b - a for a, b in zip(times, times[1:])]
-    assert min(steps) == pytest.approx(50e-12, rel=1e-3)
-    assert max(steps) == pytest.approx(50e-12, rel=1e-3)
-    assert set(levels) == {0.0, 1.0}
 
 
 def test_a_stop_is_told_from_other_errors():
@@ -243,16 +247,18 @@ def test_a_stop_is_told_from_other_errors():
     assert not trim_bench.stopped(run)
 
 
-def test_retry_runs_the_found_code_then_code_16_at_the_shorter_step():
-    lines = trim_bench.regulation_control(1.08, -20.0, 19, trim_bench.RETRY_STEPS[0])
+def test_retry_runs_the_code_at_the_corner_and_the_shorter_step():
+    lines = trim_bench.regulation_control(1.08, -20.0, 19, 3.0, trim_bench.RETRY_STEPS[0], "w.txt")
     fuse_lines = [line for line in lines if re.match(r"alter @vt\d", line)]
-    # 19 = 10011: pins 0, 1 and 4 high, then code 16 (pin 4 alone) from the code step
-    assert fuse_lines[0] == "alter @vt0[pwl] = [ 0 0 0.2u 1.08 ]"
-    assert fuse_lines[2] == "alter @vt2[pwl] = [ 0 0 0.2u 0 ]"
-    assert fuse_lines[4] == "alter @vt4[pwl] = [ 0 0 0.2u 1.08 ]"
-    assert fuse_lines[5] == "alter @vt0[pwl] = [ 0 0 0.2u 1.08 $&code_at 1.08 $&code_end 0 ]"
-    assert fuse_lines[7] == "alter @vt2[pwl] = [ 0 0 0.2u 0 $&code_at 0 $&code_end 0 ]"
-    assert fuse_lines[9] == "alter @vt4[pwl] = [ 0 0 0.2u 1.08 $&code_at 1.08 $&code_end 1.08 ]"
+    # 19 = 10011: pins 0, 1 and 4 high from the operating point on
+    assert fuse_lines == ["alter @vt0[pwl] = [ 0 1.08 1 1.08 ]", "alter @vt1[pwl] = [ 0 1.08 1 1.08 ]",
+                          "alter @vt2[pwl] = [ 0 0 1 0 ]", "alter @vt3[pwl] = [ 0 0 1 0 ]",
+                          "alter @vt4[pwl] = [ 0 1.08 1 1.08 ]"]
+    assert "alter @vin[pwl] = [ 0 1.08 1 1.08 ]" in lines
+    # the tester from 100 mV above 3.0 V to 50 mV below it
+    assert "alter @vtst[pwl] = [ 0 3.1 2e-08 3.1 4e-08 2.95 1 2.95 ]" in lines
+    assert "alter @vtest[pwl] = [ 0 0 1 0 ]" in lines
     assert "option temp=-20" in lines
-    assert "tran 1n 1.6e-05 0 7e-11" in lines
+    assert "tran 1n 8e-06 0 7e-11" in lines
+    assert lines[-1] == f"print {' '.join(trim_bench.WINDOW_NAMES)} > w.txt"
     assert trim_bench.MAX_STEP > trim_bench.RETRY_STEPS[0] > trim_bench.RETRY_STEPS[1]
