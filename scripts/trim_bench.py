@@ -43,14 +43,16 @@ CLOCK = 50e-9
 RESET_END = 0.1e-6          # the stimulus releases rst_n here
 # regulation: the tester starts HOLD_ABOVE over the expected threshold, so the operating point has
 # the pump stopped (with cmp high and the clock pins static it did not converge), steps to
-# HOLD_BELOW under it at HOLD_STEP and holds VOUT there until RELAY_OPEN, about five clock cycles
-# of pumping against it; each window starts at the first rise of cmp after WINDOW_FROM, once the
-# rail has reached its threshold and fallen back
+# HOLD_BELOW under it at HOLD_STEP and holds VOUT there until RELAY_OPEN, three clock cycles of
+# pumping against it; each window starts at the first rise of cmp after WINDOW_FROM, once the
+# rail has reached its threshold and fallen back. The first burst after the relay opens starts
+# from the tester's level and overshoots further (a window from the first fall of cmp, at
+# typical: 64.7 mV peak to peak against 50.1 mV from the first rise), so it stays out of the window.
 HOLD_ABOVE = 0.1
 HOLD_BELOW = 0.05
 HOLD_STEP = 20e-9
-RELAY_OPEN = 0.3e-6
-WINDOW_FROM = 0.35e-6
+RELAY_OPEN = 0.2e-6
+WINDOW_FROM = 0.25e-6
 # nominal divider, for the expected threshold at code 16 from the found code: lower string and
 # trim step (cells/ar_divider.spice); an estimate off by more than HOLD_BELOW fails the run
 LOWER_STRING = 7 * 116.6e3
@@ -139,7 +141,8 @@ def resume_until(condition, holds):
 
 
 def one_cycle(half):
-    """Pause at the second rise of cmp from here: a fall, a rise, a fall and a rise."""
+    """Pause at the second rise of cmp from here: low, high, low and high, so that a cmp already
+    high here waits for its next fall before the first rise counts."""
     low = [f"v(cmp) < {number(half)}", f"v(cmp){LAST} lt {number(half)}"]
     high = [f"v(cmp) > {number(half)}", f"v(cmp){LAST} gt {number(half)}"]
     return [*resume_until(*low), *resume_until(*high), *resume_until(*low), *resume_until(*high)]

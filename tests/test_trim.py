@@ -180,7 +180,7 @@ def regulation_stand_in(tmp_path, period, code=19):
     deck = tmp_path / "regulation.sp"
     deck.write_text("\n".join([
         "regulation stand-in",
-        *sawtooth_rail(period, trim_bench.STOP),
+        *sawtooth_rail(period, trim_bench.STOP, first=0.15e-6),
         *[f"{name} n{name} 0 pwl(0 0 1 0)\nR{name} n{name} 0 1k" for name in sources],
         "Vtestpin test 0 0",
         ".control",
@@ -205,9 +205,10 @@ def regulation_stand_in(tmp_path, period, code=19):
 
 def test_regulation_pauses_close_its_window_with_its_cycle(tmp_path):
     values, pins = regulation_stand_in(tmp_path, 0.5e-6)
-    # from WINDOW_FROM (0.35 us) the next rises are at 0.75 and 1.25 us
-    assert values["w_t1"] == pytest.approx(0.75e-6, abs=5e-9)
-    assert values["w_t2"] == pytest.approx(1.25e-6, abs=5e-9)
+    # cmp rises at 0.15, 0.65 and 1.15 us: from WINDOW_FROM (0.25 us) the window runs from the
+    # rise at 0.65 us to the one at 1.15 us
+    assert values["w_t1"] == pytest.approx(0.65e-6, abs=5e-9)
+    assert values["w_t2"] == pytest.approx(1.15e-6, abs=5e-9)
     assert trim_bench.whole_cycles(values, "trimmed") == pytest.approx(3.02, abs=2e-3)
     # the sawtooth runs from 2.97 V to 3.07 V: 100 mV peak to peak over the cycle
     found = trim_bench.figures(search(19), values, values, VLOGIC, 1.2)
@@ -217,15 +218,15 @@ def test_regulation_pauses_close_its_window_with_its_cycle(tmp_path):
     assert pins["pin2"] == pytest.approx(0.0, abs=1e-3)
     assert pins["pin4"] == pytest.approx(1.2, abs=1e-3)
     assert pins["hold"] == pytest.approx(2.98 - trim_bench.HOLD_BELOW, abs=1e-3)
-    # cmp is high (the pulse's first 0.4 period) as the relay opens at 0.3 us
+    # cmp is high (the pulse's first 0.4 period) as the relay opens at 0.2 us
     assert values["hold_cmp"] == pytest.approx(1.2, abs=1e-3)
 
 
 def test_regulation_waits_for_a_long_cycle(tmp_path):
-    # a 2.2 us cycle, as in mismatch sample 8: rises at 2.45 and 4.65 us
+    # a 2.2 us cycle, as in mismatch sample 8: rises at 2.35 and 4.55 us
     values, _ = regulation_stand_in(tmp_path, 2.2e-6, code=16)
-    assert values["w_t1"] == pytest.approx(2.45e-6, abs=5e-9)
-    assert values["w_t2"] == pytest.approx(4.65e-6, abs=5e-9)
+    assert values["w_t1"] == pytest.approx(2.35e-6, abs=5e-9)
+    assert values["w_t2"] == pytest.approx(4.55e-6, abs=5e-9)
     assert trim_bench.whole_cycles(values, "untrimmed") == pytest.approx(3.02, abs=2e-3)
 
 
