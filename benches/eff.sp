@@ -2,7 +2,7 @@ whole rail regulating at code 16 into 20 uA, driver static
 .include ../cells/adaptrail.spice
 .include rail_pins.inc
 .include rail_clock.inc
-.param rload=150k tstart=2u tstop=5u
+.param rload=150k tstart=2u tlate=3.8u tstop=5u
 
 Vin vin_s 0 pwl(0 0 0.2u {vdd})
 Rin vin_s vin 0.5
@@ -19,22 +19,40 @@ Rload vout 0 {rload}
 .ic v(vout)=2.95
 .tran 1n {tstop} 0 0.1n
 .save v(vout) v(cmp) i(Vin) v(vin_s)
-.csparam vhalf={vdd/2} tstart={tstart} tstop={tstop} rload={rload}
+.csparam vhalf={vdd/2} tstart={tstart} tlate={tlate} tend={tstop*(1-1e-6)} rload={rload}
 
 .control
+* efficiency over whole limit cycles, from the first cmp rise after tstart to the first after
+* tlate: output power into the load against power from VIN. The run pauses at the window's end
+* (stop when, guarded resumes); tstop only bounds it, and a window still open there prints nothing
+stop when time > $&tlate
 run
+let ok = (time[length(time) - 1] gt tlate) and (time[length(time) - 1] lt tend)
+let high = v(cmp)[length(time) - 1] gt vhalf
+if ok and high
+  delete all
+  stop when v(cmp) < $&vhalf
+  resume
+  let ok = (v(cmp)[length(time) - 1] lt vhalf) and (time[length(time) - 1] lt tend)
+end
+if ok
+  delete all
+  stop when v(cmp) > $&vhalf
+  resume
+  let ok = (v(cmp)[length(time) - 1] gt vhalf) and (time[length(time) - 1] lt tend)
+end
 
-* efficiency over whole limit cycles: output power into the load against power from VIN
-let tw = tstop - 1.2u
-meas tran t1 when v(cmp)=$&vhalf rise=1 td=$&tstart
-meas tran t2 when v(cmp)=$&vhalf rise=1 td=$&tw
-let pout = v(vout)*v(vout)/rload
-let pin = -i(Vin)*v(vin_s)
-meas tran pout_avg avg pout from=$&t1 to=$&t2
-meas tran pin_avg avg pin from=$&t1 to=$&t2
-let eta_pct = 100*pout_avg/pin_avg
-let pin_uw = pin_avg*1e6
-let pout_uw = pout_avg*1e6
-print eta_pct pin_uw pout_uw
+if ok
+  meas tran t1 when v(cmp)=$&vhalf rise=1 td=$&tstart
+  meas tran t2 when v(cmp)=$&vhalf rise=1 td=$&tlate
+  let pout = v(vout)*v(vout)/rload
+  let pin = -i(Vin)*v(vin_s)
+  meas tran pout_avg avg pout from=$&t1 to=$&t2
+  meas tran pin_avg avg pin from=$&t1 to=$&t2
+  let eta_pct = 100*pout_avg/pin_avg
+  let pin_uw = pin_avg*1e6
+  let pout_uw = pout_avg*1e6
+  print eta_pct pin_uw pout_uw
+end
 .endc
 .end

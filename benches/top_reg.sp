@@ -2,7 +2,7 @@ whole rail regulating at code 16, 10 uA load, driver static
 .include ../cells/adaptrail.spice
 .include rail_pins.inc
 .include rail_clock.inc
-.param tstart=2u tstop=5u
+.param tstart=2u tlate=4.1u tstop=5u
 
 * supplies through their source impedances
 Vin vin_s 0 pwl(0 0 0.2u {vdd})
@@ -23,25 +23,40 @@ Rload vout 0 300k
 .tran 1n {tstop} 0 0.1n
 .save v(vout) v(cmp) i(Vin)
 
-.csparam vhalf={vdd/2} tstart={tstart} tstop={tstop}
+.csparam vhalf={vdd/2} tstart={tstart} tlate={tlate} tend={tstop*(1-1e-6)}
 
 .control
+* whole limit cycles from the first cmp rise after tstart to the first after tlate; the run pauses
+* there (stop when, guarded resumes) rather than going on to tstop, which only bounds it: a window
+* still open at tstop prints nothing, and so fails
+stop when time > $&tlate
 run
+let ok = (time[length(time) - 1] gt tlate) and (time[length(time) - 1] lt tend)
+let high = v(cmp)[length(time) - 1] gt vhalf
+if ok and high
+  delete all
+  stop when v(cmp) < $&vhalf
+  resume
+  let ok = (v(cmp)[length(time) - 1] lt vhalf) and (time[length(time) - 1] lt tend)
+end
+if ok
+  delete all
+  stop when v(cmp) > $&vhalf
+  resume
+  let ok = (v(cmp)[length(time) - 1] gt vhalf) and (time[length(time) - 1] lt tend)
+end
 
-* whole limit cycles between the first burst starts after tstart and before tstop
-let tw1 = tstart
-let tw2 = tstop - 0.9u
-meas tran t1 when v(cmp)=$&vhalf rise=1 td=$&tw1
-meas tran t2 when v(cmp)=$&vhalf rise=1 td=$&tw2
-meas tran vout_mean avg v(vout) from=$&t1 to=$&t2
-meas tran vmax max v(vout) from=$&t1 to=$&t2
-meas tran vmin min v(vout) from=$&t1 to=$&t2
-meas tran iin avg i(Vin) from=$&t1 to=$&t2
-
-
-let vout_mean_v = vout_mean
-let ripple_mv = (vmax - vmin)*1e3
-let iin_ua = -iin*1e6
-print vout_mean_v ripple_mv iin_ua
+if ok
+  meas tran t1 when v(cmp)=$&vhalf rise=1 td=$&tstart
+  meas tran t2 when v(cmp)=$&vhalf rise=1 td=$&tlate
+  meas tran vout_mean avg v(vout) from=$&t1 to=$&t2
+  meas tran vmax max v(vout) from=$&t1 to=$&t2
+  meas tran vmin min v(vout) from=$&t1 to=$&t2
+  meas tran iin avg i(Vin) from=$&t1 to=$&t2
+  let vout_mean_v = vout_mean
+  let ripple_mv = (vmax - vmin)*1e3
+  let iin_ua = -iin*1e6
+  print vout_mean_v ripple_mv iin_ua
+end
 .endc
 .end

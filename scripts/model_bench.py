@@ -247,6 +247,21 @@ def comp_deck(vdd, vout=VOUT):
     return body, control
 
 
+def first_rise_after(late, half, stop=RAIL_STOP):
+    """Lines that follow a transient paused just after late and resume it to the first rise of
+    cmp after late (a fall first where cmp is high), so that the run ends with the window's last
+    cycle; ok stays 1 only where each pause came where asked, short of stop."""
+    last = "[length(time) - 1]"
+    short = f"(time{last} lt {stop * (1 - 1e-6):.9g})"
+    lines = [f"let ok = (time{last} gt {number(late)}) and {short}"]
+    for condition, holds in ((f"v(cmp) < {half}", f"v(cmp){last} lt {half}"),
+                             (f"v(cmp) > {half}", f"v(cmp){last} gt {half}")):
+        guard = "ok" if condition.endswith(f"> {half}") else f"ok and (v(cmp){last} gt {half})"
+        lines += ["if " + guard, "delete all", f"stop when {condition}", "resume",
+                  f"let ok = ({holds}) and {short}", "end"]
+    return lines
+
+
 def rail_deck(vdd, rload=VOUT / I_LOAD):
     body = [
         f'.include "{TOP}"',
@@ -267,7 +282,11 @@ def rail_deck(vdd, rload=VOUT / I_LOAD):
     control = [
         "set numdgt=8",
         "save v(vout) v(cmp) i(Vin) v(vin_s)",
+        f"stop when time > {number(RAIL_LATE)}",
         f"tran 1n {number(RAIL_STOP)} 0 {number(MAX_STEP)}",
+        *first_rise_after(RAIL_LATE, half),
+        # a window still open at RAIL_STOP writes no figures, and the bench fails
+        "if ok",
         f"meas tran t1 when v(cmp)={half} rise=1 td={number(RAIL_START)}",
         f"meas tran t2 when v(cmp)={half} rise=1 td={number(RAIL_LATE)}",
         f"let pout = v(vout)*v(vout)/{number(rload)}",
@@ -280,6 +299,7 @@ def rail_deck(vdd, rload=VOUT / I_LOAD):
         f"let running = v(cmp) gt {half}",
         "meas tran duty_sim avg running from=$&t1 to=$&t2",
         f"print {' '.join(RAIL_NAMES)} > rail_figures.txt",
+        "end",
     ]
     return body, control
 

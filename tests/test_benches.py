@@ -1,0 +1,180 @@
+"""The whole-rail decks' own measurements (top_reg, eff, startup) and the model bench's rail run,
+on stand-in sources: their windows close at cmp edges, the run ends there, and a window that
+does not close, or a rail that does not settle, prints no figure."""
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "scripts"))
+sys.path.insert(0, str(ROOT / "model"))
+
+import model_bench  # noqa: E402
+import spicerun  # noqa: E402
+from spicerun import SpiceError  # noqa: E402
+
+VDD = 1.2
+
+
+def sawtooth(period, first, end, low=2.97, high=3.07, ramp=None):
+    """cmp rises every period from first (high for 0.4 of it), VOUT ramps from low to high over
+    each cycle and drops at the rise: (low + high) / 2 over whole cycles. Before first, VOUT
+    follows ramp (time, volts pairs), if given, else stays at high."""
+    rises = [first + period * n for n in range(int((end - first) / period) + 2)]
+    points = [f"{t:.6g} {v}" for t, v in (ramp or [(0, high)])]
+    for rise in rises:
+        points += [f"{rise:.6g} {high}", f"{rise + 1e-9:.6g} {low}", f"{rise + period - 1e-9:.6g} {high}"]
+    return [
+        f"Vcmp cmp 0 pulse(0 {VDD} {first:.6g} 1n 1n {period * 0.4:.6g} {period:.6g})",
+        f"Vout vout 0 pwl({' '.join(points)})",
+    ]
+
+
+def bench_lines(name):
+    """The bench deck's parameters, transient, saves and .control section, without its circuit."""
+    kept, inside = [], False
+    for line in (ROOT / "benches" / f"{name}.sp").read_text().splitlines():
+        if line.startswith(".control"):
+            inside = True
+        if inside or re.match(r"\.(param|csparam|tran|save)\b", line):
+            kept.append(line)
+        if line.startswith(".endc"):
+            inside = False
+    return kept
+
+
+def run_deck(tmp_path, name, sources):
+    deck = tmp_path / f"{name}.sp"
+    deck.write_text("\n".join([f"{name} stand-in", f".param vdd={VDD}", *sources, *bench_lines(name), ".end"]) + "\n")
+    done = subprocess.run(["ngspice", "-b", str(deck)], cwd=tmp_path, capture_output=True, text=True)
+    text = done.stdout + done.stderr
+    assert done.returncode == 0, text
+    spicerun.check_errors(text, deck)
+    return spicerun.parse_values("\n".join(line for line in text.splitlines()
+                                           if re.fullmatch(r"[a-z_]+ = \S+", line.strip())), name), text
+
+
+# VIN's source drives 1 kOhm: 1.2 mA out of it, 1.44 mW from it
+SUPPLY = ["Vin vin_s 0 1.2", "Rs vin_s 0 1k"]
+
+
+def test_top_reg_window_closes_at_the_first_rise_after_tlate(tmp_path):
+    # rises every 0.45 us from 0.13 us: the first after 2 us is 2.38 us, the first after 4.1 us is 4.18 us
+    values, _ = run_deck(tmp_path, "top_reg", [*SUPPLY, *sawtooth(0.45e-6, 0.13e-6, 5e-6)])
+    assert values["vout_mean_v"] == pytest.approx(3.02, abs=2e-3)
+    assert values["ripple_mv"] == pytest.approx(100.0, abs=1.0)
+    assert values["iin_ua"] == pytest.approx(1200.0, rel=1e-3)
+
+
+def test_top_reg_pauses_at_the_window_end(tmp_path):
+    sources = [*SUPPLY, *sawtooth(0.45e-6, 0.13e-6, 5e-6), "Vt tt 0 pwl(0 0 5u 5)", "Rt tt 0 1k"]
+    deck_lines = bench_lines("top_reg")
+    end = deck_lines.index(".endc")
+    deck_lines[end:end] = ["let t_last = time[length(time) - 1]", "print t_last"]
+    deck = tmp_path / "pause.sp"
+    deck.write_text("\n".join(["pause", f".param vdd={VDD}", *sources, *deck_lines, ".end"]) + "\n")
+    done = subprocess.run(["ngspice", "-b", str(deck)], cwd=tmp_path, capture_output=True, text=True)
+    found = re.search(r"t_last = (\S+)", done.stdout)
+    # the run ends just past the rise at 4.18 us, not at tstop = 5 us
+    assert found and float(found[1]) == pytest.approx(4.1815e-6, abs=5e-9)
+
+
+def test_top_reg_window_that_never_closes_prints_nothing(tmp_path):
+    # one rise at 0.13 us and the next only at 6.13 us, after tstop
+    values, _ = run_deck(tmp_path, "top_reg", [*SUPPLY, *sawtooth(6e-6, 0.13e-6, 7e-6)])
+    assert values == {}
+
+
+def test_top_reg_window_open_at_tstop_prints_nothing(tmp_path):
+    # rises at 2.6 and 5.1 us: the window's end after 4.1 us comes only after tstop
+    values, _ = run_deck(tmp_path, "top_reg", [*SUPPLY, *sawtooth(2.5e-6, 0.1e-6, 6e-6)])
+    assert values == {}
+
+
+def test_eff_over_whole_cycles(tmp_path):
+    values, _ = run_deck(tmp_path, "eff", [*SUPPLY, *sawtooth(0.45e-6, 0.13e-6, 5e-6)])
+    # mean of v^2 over a cycle of a ramp from 2.97 to 3.07 V into 150 kOhm
+    pout = (3.02 ** 2 + 0.1 ** 2 / 12) / 150e3
+    assert values["pout_uw"] == pytest.approx(pout * 1e6, rel=2e-3)
+    assert values["pin_uw"] == pytest.approx(1440.0, rel=1e-3)
+    assert values["eta_pct"] == pytest.approx(100 * pout / 1.44e-3, rel=2e-3)
+
+
+def test_eff_window_that_never_closes_prints_nothing(tmp_path):
+    values, _ = run_deck(tmp_path, "eff", [*SUPPLY, *sawtooth(6e-6, 0.13e-6, 7e-6)])
+    assert values == {}
+
+
+def startup_rail(first_fall, period=0.45e-6, ten=1e-6, low=2.97, high=3.07, creep=0.0):
+    """cmp high from just after the wake to first_fall, then high for 0.4 of each cycle; VOUT
+    ramps linearly from 0 at the wake to high at first_fall, then saws from low to high over each
+    cycle, each cycle creep higher than the one before."""
+    rises = [first_fall + 0.6 * period + period * n for n in range(int(10e-6 / period) + 2)]
+    vout = ["0 0", f"{ten:.6g} 0", f"{first_fall:.6g} {high}"]
+    cmp = ["0 0", f"{ten + 10e-9:.6g} 0", f"{ten + 11e-9:.6g} {VDD}", f"{first_fall:.6g} {VDD}",
+           f"{first_fall + 1e-9:.6g} 0"]
+    for n, rise in enumerate(rises):
+        shift = creep * n
+        vout += [f"{rise:.6g} {high + shift:.6g}", f"{rise + 1e-9:.6g} {low + shift:.6g}",
+                 f"{rise + period - 1e-9:.6g} {high + shift:.6g}"]
+        cmp += [f"{rise:.6g} 0", f"{rise + 1e-9:.6g} {VDD}", f"{rise + 0.4 * period:.6g} {VDD}",
+                f"{rise + 0.4 * period + 1e-9:.6g} 0"]
+    return [f"Vcmp cmp 0 pwl({' '.join(cmp)})", f"Vout vout 0 pwl({' '.join(vout)})"]
+
+
+def test_startup_known_settling_time(tmp_path):
+    # VOUT rises from 0 at 1 us to 3.07 V at 5.5 us; final mean 3.02 V, band 2.9596 V, reached at
+    # 1 us + 4.5 us * 2.9596 / 3.07
+    values, _ = run_deck(tmp_path, "startup", startup_rail(5.5e-6))
+    assert values["vfinal_v"] == pytest.approx(3.02, abs=2e-3)
+    assert values["t_settle_us"] == pytest.approx(4.5 * 0.98 * 3.02 / 3.07, abs=0.01)
+
+
+def test_startup_that_never_regulates_prints_nothing(tmp_path):
+    # cmp never falls: VOUT never reaches its threshold
+    sources = ["Vcmp cmp 0 pwl(0 0 1.01u 0 1.011u 1.2)", "Vout vout 0 pwl(0 0 1u 0 10u 2.9)"]
+    values, _ = run_deck(tmp_path, "startup", sources)
+    assert values == {}
+
+
+def test_startup_still_creeping_prints_nothing(tmp_path):
+    # each cycle 20 mV above the one before: two whole cycles differ by more than 0.5 %
+    values, _ = run_deck(tmp_path, "startup", startup_rail(5.5e-6, creep=0.02))
+    assert values == {}
+
+
+def test_model_rail_pauses_at_the_first_rise_after_late(tmp_path):
+    lines = model_bench.first_rise_after(3.8e-6, 0.6, stop=5e-6)
+    deck = tmp_path / "rail.sp"
+    deck.write_text("\n".join([
+        "rail stand-in", *sawtooth(0.45e-6, 0.13e-6, 5e-6), ".control", "save v(vout) v(cmp)",
+        "stop when time > 3.8e-06", "tran 1n 5e-06 0 0.1n", *lines,
+        "let t_last = time[length(time) - 1]", "print ok t_last", ".endc", ".end"]) + "\n")
+    done = subprocess.run(["ngspice", "-b", str(deck)], cwd=tmp_path, capture_output=True, text=True)
+    ok = re.search(r"^ok = (\S+)", done.stdout, re.M)
+    last = re.search(r"^t_last = (\S+)", done.stdout, re.M)
+    # rises at 3.73 and 4.18 us: the run pauses just after 4.18 us
+    assert ok and float(ok[1]) == 1
+    assert float(last[1]) == pytest.approx(4.1815e-6, abs=5e-9)
+
+
+def test_model_rail_open_window_is_not_ok(tmp_path):
+    lines = model_bench.first_rise_after(3.8e-6, 0.6, stop=5e-6)
+    deck = tmp_path / "rail.sp"
+    deck.write_text("\n".join([
+        "rail stand-in", *sawtooth(2.5e-6, 0.1e-6, 6e-6), ".control", "save v(vout) v(cmp)",
+        "stop when time > 3.8e-06", "tran 1n 5e-06 0 0.1n", *lines, "print ok", ".endc", ".end"]) + "\n")
+    done = subprocess.run(["ngspice", "-b", str(deck)], cwd=tmp_path, capture_output=True, text=True)
+    ok = re.search(r"^ok = (\S+)", done.stdout, re.M)
+    assert ok and float(ok[1]) == 0
+
+
+def test_model_rail_deck_writes_figures_only_where_its_window_closed():
+    _, control = model_bench.rail_deck(1.2)
+    write = next(k for k, line in enumerate(control) if "rail_figures.txt" in line)
+    guard = max(k for k, line in enumerate(control[:write]) if line == "if ok")
+    assert all(line != "end" for line in control[guard:write])
+    assert control[write + 1] == "end"
