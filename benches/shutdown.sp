@@ -17,7 +17,9 @@ Rload vout 0 300k
 
 * the gated clock rail and vout are pulled down in shutdown, so the current settles within a few
 * microseconds; it is averaged over the last 2 us, with the clock still toggling at its pins
-.tran 1n {tstop} 0 0.1n
+* largest step 0.2 ns, not the 0.1 ns of the other whole-rail benches (notes on the simulation stops):
+* the figure is a leakage averaged long after the shutdown
+.tran 1n {tstop} 0 0.2n
 .save v(vout) i(Vin) v(vin_s) v(xdut.xdrv.vg) v(xdut.xdrv.vb2)
 .csparam tfrom={tfrom} tstop={tstop} tmid={(tfrom+tstop)/2}
 

@@ -70,3 +70,13 @@ instead of the row's 1.08 V (`make plots`, 2026-12-25), stopped with "timestep t
 0.07 ns (3.94 us start-up). The sign-off's startup row runs at VIN 1.08 V, where the deck finishes
 at every corner; VIN 1.20 V is not a condition of that row, so no row hides a stop, but the 0.1 ns
 step is not a guarantee at every supply.
+
+## Later: the shutdown bench at 0.2 ns
+
+The step sets the cost: at 0.1 ns, 86 to 96 % of the steps of a whole-rail run are the largest one,
+with the pump running or not (notes on the breakpoint train's cost). The shutdown bench's figure
+is a leakage averaged from 11 to 13 us, 7 us after the shutdown, so it now takes a 0.2 ns largest
+step. It finished at typ_1p20V_27C (22.36 nA against 22.26 nA at 0.1 ns, 576 CPU s against 1053 s)
+and at fast_1p32V_85C, the row's corner (67.89 nA against 67.8 nA in the CI run, 592 CPU s). The
+other whole-rail benches keep 0.1 ns: their figures are peaks and peak to peak, which the kit
+notes found moving by 17 to 31 % with the step, or were not tried at 0.2 ns.
