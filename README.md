@@ -151,6 +151,29 @@ typical it took 398 CPU s for the search against 454 s with Sparse, and 91 s aga
 first 1.2 us of the regulation, with the same figures; the model bench's .noise decks select Sparse
 themselves (kit notes).
 
+The whole-rail benches end as soon as their figures are known. top_reg, eff and the model bench's
+rail run pause at the last cmp rise of their window (stop when, guarded resumes) instead of running
+on to a fixed 5 us; a window still open at that bound prints no figure. The startup bench ends
+once VOUT has stayed within its 2 % band over two whole limit cycles whose means agree within
+0.5 %, the second of which gives the final value; a rail that never gets there prints nothing. The
+shutdown bench takes a 0.2 ns largest step: its figure is a leakage averaged 7 us after the
+shutdown. The pump bench (signoff/ar_pump.toml) ran on Sparse; it now uses KLU. CPU of one run at
+typical (`/usr/bin/time`, 3 runs side by side on a shared 8-core machine, 2026-12-25), with the
+figures before and after:
+
+| bench | simulated | CPU s before, after | figures before, after |
+|---|---|---|---|
+| top_reg | 5 us, now 4.11 us | 439, 381 | 3.0143 V, 58.16 mV, 96.52 uA; the same |
+| eff | 5 us, now 3.84 us | 458, 343 | 29.392 %; the same |
+| model | 2.6 + 5 us, now 2.6 + 3.84 us | 627, 453 | every figure the same |
+| startup (VIN 1.08 V) | 10 us, now 7.49 us (8.83 us at slow) | 1011, 792 | 4.836 us, the same; slow 5.20 us (CI run), 5.188 us |
+| shutdown | 13 us, 0.1 ns step, now 0.2 ns | 1053, 576 | 22.26 nA, 22.36 nA; fast 67.8 nA (CI run), 67.89 nA (592 s) |
+| pump (signoff/ar_pump.toml) | 3.5 us | 456, 190 | 56.829 uA, 0.17 nA; the same; slow 48.614 uA, 0.46 nA (184 s) |
+| stress | 12 us | 1116 | 3.0819 V, 3.0819 V, 1.4718 V |
+
+Tried and dropped: a head start closer to the limit cycle (notes on the higher head start) and a
+0.5 ns step with trains of breakpoints over the spans that switch (notes on the train's cost).
+
 Wall time of each run in the CI run (8 cores, both configurations side by side, so runs share the
 machine; from each run folder's first to last file):
 
