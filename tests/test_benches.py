@@ -69,17 +69,33 @@ def test_top_reg_window_closes_at_the_first_rise_after_tlate(tmp_path):
     assert values["iin_ua"] == pytest.approx(1200.0, rel=1e-3)
 
 
-def test_top_reg_pauses_at_the_window_end(tmp_path):
-    sources = [*SUPPLY, *sawtooth(0.45e-6, 0.13e-6, 5e-6), "Vt tt 0 pwl(0 0 5u 5)", "Rt tt 0 1k"]
-    deck_lines = bench_lines("top_reg")
+def paused_at(tmp_path, name, sources):
+    """The last time point of the bench's transient on these sources."""
+    deck_lines = bench_lines(name)
     end = deck_lines.index(".endc")
     deck_lines[end:end] = ["let t_last = time[length(time) - 1]", "print t_last"]
     deck = tmp_path / "pause.sp"
     deck.write_text("\n".join(["pause", f".param vdd={VDD}", *sources, *deck_lines, ".end"]) + "\n")
     done = subprocess.run(["ngspice", "-b", str(deck)], cwd=tmp_path, capture_output=True, text=True)
-    found = re.search(r"t_last = (\S+)", done.stdout)
-    # the run ends just past the rise at 4.18 us, not at tstop = 5 us
-    assert found and float(found[1]) == pytest.approx(4.1815e-6, abs=5e-9)
+    found = re.search(r"^t_last = (\S+)", done.stdout, re.M)
+    assert found, done.stdout + done.stderr
+    return float(found[1])
+
+
+def test_top_reg_pauses_at_the_window_end(tmp_path):
+    # cmp low at 4.1 us: the run ends just past the rise at 4.18 us, not at tstop = 5 us
+    sources = [*SUPPLY, *sawtooth(0.45e-6, 0.13e-6, 5e-6)]
+    assert paused_at(tmp_path, "top_reg", sources) == pytest.approx(4.1815e-6, abs=5e-9)
+
+
+def test_top_reg_waits_for_a_fall_when_cmp_is_high_at_tlate(tmp_path):
+    # rises every 0.5 us from 0.05 us, high for 0.2 us: high at 4.1 us (risen at 4.05 us), so the
+    # window ends at the rise at 4.55 us, and holds whole cycles from 2.05 us
+    sources = [*SUPPLY, *sawtooth(0.5e-6, 0.05e-6, 5e-6)]
+    assert paused_at(tmp_path, "top_reg", sources) == pytest.approx(4.5515e-6, abs=5e-9)
+    values, _ = run_deck(tmp_path, "top_reg", sources)
+    assert values["vout_mean_v"] == pytest.approx(3.02, abs=2e-3)
+    assert values["ripple_mv"] == pytest.approx(100.0, abs=1.0)
 
 
 def test_top_reg_window_that_never_closes_prints_nothing(tmp_path):
