@@ -166,7 +166,7 @@ figures before and after:
 | top_reg | 5 us, now 4.11 us | 439, 381 | 3.0143 V, 58.16 mV, 96.52 uA; the same |
 | eff | 5 us, now 3.84 us | 458, 343 | 29.392 %; the same |
 | model | 2.6 + 5 us, now 2.6 + 3.84 us | 627, 453 | every figure the same |
-| startup (VIN 1.08 V) | 10 us, now 7.49 us (8.83 us at slow) | 1011, 792 | 4.836 us, the same; slow 5.20 us (CI run), 5.188 us |
+| startup (VIN 1.08 V) | 10 us, now 7.49 us (8.83 at slow, 6.90 at fast) | 1011, 792 (862 slow, 699 fast) | 4.836 us, the same; slow 5.20, 5.188 us; fast 4.88, 4.883 us (before: CI run) |
 | shutdown | 13 us, 0.1 ns step, now 0.2 ns | 1053, 576 | 22.26 nA, 22.36 nA; fast 67.8 nA (CI run), 67.89 nA (592 s) |
 | pump (signoff/ar_pump.toml) | 3.5 us | 456, 190 | 56.829 uA, 0.17 nA; the same; slow 48.614 uA, 0.46 nA (184 s) |
 | stress | 12 us | 1116 | 3.0819 V, 3.0819 V, 1.4718 V |
