@@ -6,8 +6,9 @@
 // highest c with V_H(c) <= vout (0 if none), V_H(c) being vout's upper threshold at code c in test
 // mode, offset and test-mode tap offset included.
 module trim_rtl_tb #(
-    // test-mode tap ratio over its run value, relative
-    parameter real TEST_OFFSET = 0.0
+    // test-mode tap ratio over its run value, relative: the divider's test offset segment
+    // (divider bench, typical: 0.53 %, 0.49 % at code 5 to 0.57 % at code 26)
+    parameter real TEST_OFFSET = 0.0053
 );
 
     localparam real T_CLK = 50.0;

@@ -29,6 +29,6 @@ at the upper threshold both ways and keeps no state. Any code whose V_H lies abo
 code 31 included, and the trial at code 30 meets its own threshold. The logic is unchanged; the
 preset three codes above each trial stays for the settling of the tap. The logic's bench models
 the comparator memory-free in test mode, and the test-mode tap offset as a parameter
-(TEST_OFFSET, 0 for now) that the expected code follows: failures 0, top_code_misses 0 (11
+(TEST_OFFSET, 0.53 % as the divider bench measures it) that the expected code follows: failures 0, top_code_misses 0 (11
 before), near_threshold 52 (the same cases as before), 416 cases. With the comparator's memory
 kept in test mode the same bench still returns the 11.

@@ -1,0 +1,46 @@
+# The trim bench spent half of CI's CPU
+
+## Failure
+
+Eleven trim runs (three corners, eight mismatch samples) took about 10,300 CPU s of a sign-off
+that needs to fit 14,400 CPU s in all. At typical one run took 934 CPU s: 480 s for the search
+(10.2 us simulated) and 440 s for the regulation (4.4 us at the 0.1 ns step).
+
+## Cause
+
+- The search woke the rail from a VIN ramp, and a breakpoint train every 50 ps over the wake
+  (0.29 to 0.6 us) held the step short there. ngspice cuts the step to a tenth of the spacing after
+  each breakpoint, so the train made about 25,000 of the first 35,000 time points (a 3 us copy of
+  the search deck with `rusage all`: 77,000 Newton iterations, 224 of its 274 s in loading the
+  devices).
+- After the wake the search's step was set by the clock pins' edges, not by the 0.5 ns largest
+  step: at 2 ns the same search took 406 s against 480 s.
+- The regulation woke the rail a second time, and the tap then needed about 1.5 us to settle
+  (the divider's 0.6 us time constant), so its first window started at 2 us; code 16 followed the
+  trimmed cycle after another 1 us of settling.
+
+## Fix
+
+- Every deck starts from its operating point with VIN, en and the tester up, so the divider is
+  settled at t = 0 and there is no wake and no train. The search then runs at a 2 ns largest step
+  (173 s against about 280 s at 0.5 ns from the same start, same code and sar levels), and is run
+  again at 0.5 ns if it stops.
+- The found code and code 16 are regulated in two decks side by side, each from its own operating
+  point. The tester starts 100 mV above the threshold that the search implies (with cmp high and
+  the clock pins static that operating point did not converge), steps to 50 mV below it, and holds
+  VOUT there, with the pump running against it, until the relay opens at 0.2 us. The window is the
+  first whole cycle from the first rise of cmp after 0.25 us. A run in which cmp was low as the
+  relay opened fails, since its pump stages would start the window uncharged.
+- With KLU these operating points met a singular matrix in their gmin steps (the clock driver's
+  header at typical); the regulation decks select Sparse, which converged at once to the same point.
+
+At typical the run now takes about 440 CPU s: 173 s of search and 265 s for the two regulations
+(1.2 us simulated each, side by side).
+
+A window from the first fall of cmp, which saves about 0.3 us, was tried and dropped: the first
+burst after the relay opens starts from the tester's level and overshoots further (64.7 mV peak to
+peak against 50.1 mV in the next cycle, typical, earlier comparator).
+
+Single cycles are not alike: with the relay opening at 0.3 us and at 0.2 us the windows gave means
+of 3.0073 and 2.9995 V and 50.1 and 35.8 mV peak to peak (typical, earlier comparator), since each
+burst holds whole clock cycles. The figures of one cycle carry that spread.
