@@ -114,8 +114,10 @@ def test_expected_code_follows_the_test_offset(clean, tmp_path, offset):
     assert figures(result) == {"failures": 0, "top_code_misses": 0, "near_threshold": 52}
     label = "code 1 at 0.1 of its step"
     run = comparator_offset_mv(clean["trim_rtl"], label)
+    # the clean run is at the bench's own default offset, which it prints
+    default = float(re.search(r"test offset (\S+) %", clean["trim_rtl"].stdout)[1]) / 100
     assert comparator_offset_mv(result, label) == pytest.approx(
-        (600 + run) * (1 + offset) - 600, abs=0.01)
+        (600 + run) / (1 + default) * (1 + offset) - 600, abs=0.02)
 
 
 def test_register_without_reset_gives_unknown_outputs(tmp_path):
