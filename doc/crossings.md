@@ -29,3 +29,25 @@ smallest margin is at fast process with VIN at 1.08 V (38.9 uA, 11 % above the r
 corner takes 10 % off the pump and boost capacitors while the supply is at its lowest. Start-up at
 those crossings was not simulated; the pump current there still exceeds the 35 uA that the
 start-up budget assumes.
+
+## The comparator with hysteresis by a current ratio
+
+The comparator was redesigned (hysteresis from a switched current, 1/20 of the tail, with the
+input pair in weak inversion, and a test input), so its bench ran again at each crossing, with the
+divider's, in the same configuration: `signoff sim study/crossings.toml comp divider -j 2` of
+2026-12-25, 12:42, outside CI. The comparator's bench now measures the hysteresis at VOUT through
+the divider at codes 0, 16 and 31, the delay 2 mV beyond either threshold, and the test-mode
+thresholds. Every row was met; the study configuration holds the comparator's own rows too.
+
+| row | limit | slow hot | fast cold | fast hot | res wcs, cap bcs | res bcs, cap wcs |
+|---|---|---|---|---|---|---|
+| hysteresis at VOUT, code 0 / 16 / 31 (mV) | 10 to 25 (own rows) | 16.6 / 18.2 / 20.0 | 12.2 / 13.3 / 14.7 | 17.3 / 18.9 / 20.8 | 14.1 / 15.4 / 16.9 | 14.8 / 16.2 / 17.8 |
+| comparator delay, 2 mV beyond a threshold | at most 30 ns (own row) | 20.5 | 13.8 | 13.3 | 17.7 | 13.4 |
+| test-mode thresholds apart | at most 1 mV (own row) | 0.001 | 0.004 | 0.001 | 0.001 | 0.001 |
+| comp_headroom | at least 0 mV | 112.4 | 187.6 | 96.8 | 219.6 | 187.5 |
+| trim_span_low | at most -8 % | -8.62 | -8.72 | -8.72 | -8.62 | -8.72 |
+| trim_span_high | at least 8 % | 9.70 | 9.84 | 9.83 | 9.69 | 9.84 |
+
+The hysteresis follows the absolute temperature (U_T) and the code, as the plan's budget expects:
+the smallest figure is at fast and cold, the largest at hot. No crossing was added as a row.
+
