@@ -41,6 +41,20 @@ NOMINAL_CODE = 16
 TARGET = 3.00
 CLOCK = 50e-9
 RESET_END = 0.1e-6          # the stimulus releases rst_n here
+# Every deck starts from its operating point with VIN, en and the tester up, so the divider is
+# settled at once. That operating point of the whole rail is not always found cleanly: in one
+# sign-off run KLU met singular matrices or gmin stepping failed in four of eleven searches and two
+# of 22 regulations, and ngspice fell back to a transient operating point, which can leave a latch
+# metastable (kit notes). So each deck is first run for 1 ns; where that log shows any of it, the
+# deck wakes instead from VIN = 0 (WAKE): the stimulus's ramps, a breakpoint train over the search's
+# wake, and a regulation window that waits for the tap to settle.
+OP_TROUBLE = re.compile(r"(?i)singular matrix|gmin stepping failed|source stepping failed|transient op")
+PROBE = 1e-9
+WAKE_RESET_END = 0.5e-6
+WAKE_RELAY_OPEN = 0.5e-6
+# after a wake the tap settles for about 1.5 us (the divider's 0.6 us time constant)
+WAKE_WINDOW_FROM = 2.0e-6
+WAKE_TRAIN = (0.29e-6, 0.6e-6, 50e-12)
 # regulation: the tester starts HOLD_ABOVE over the expected threshold, so the operating point has
 # the pump stopped (with cmp high and the clock pins static it did not converge), steps to
 # HOLD_BELOW under it at HOLD_STEP and holds VOUT there until RELAY_OPEN, three clock cycles of
@@ -85,7 +99,7 @@ REGULATION_SAVED = ["vout", "cmp", "test"]
 SEARCH_NAMES = ["search_done", "code", "tester_vout", "s0", "s1", "s2", "s3", "s4"]
 # the two regulations: the found code's (trimmed) and code 16's (untrimmed), each in its own file
 WINDOWS = {"t": "trim_found.txt", "u": "trim_nominal.txt"}
-WINDOW_NAMES = ["w_from", "w_t1", "w_t2", "w_mean", "w_vmax", "w_vmin", "hold_cmp", "test_high"]
+WINDOW_NAMES = ["w_from", "w_t1", "w_t2", "w_mean", "w_vmax", "w_vmin", "hold_cmp", "test_high", "w_wake"]
 
 
 def settle_cycles(source):
@@ -96,9 +110,57 @@ def settle_cycles(source):
     return int(found[0])
 
 
-def search_time(settle):
+def search_time(settle, wake=False):
     """Reset, the synchronisers, five trials of preset and trial code, and 1 us to spare."""
-    return RESET_END + (4 + 5 * 2 * settle) * CLOCK + 1e-6
+    return (WAKE_RESET_END if wake else RESET_END) + (4 + 5 * 2 * settle) * CLOCK + 1e-6
+
+
+def train(start, end, spacing):
+    """A PWL source whose corners hold the simulation step at spacing from start to end."""
+    count = int(round((end - start) / spacing))
+    points = [f"{number(start + k * spacing)} {k % 2}" for k in range(count + 1)]
+    lines = ["Vwake_train wake_train 0 pwl(0 0"]
+    lines += ["+ " + " ".join(points[k:k + 16]) for k in range(0, len(points), 16)]
+    lines[-1] += ")"
+    return lines + ["Rwake_train wake_train 0 1k"]
+
+
+def wake_search(vlogic):
+    """The search's sources from VIN = 0: VIN ramps, en and test follow, then the reset, and the
+    tester ramps with VIN, so that the tap follows VOUT through its compensation caps."""
+    return [
+        "alter @vin[pwl] = [ 0 0 0.2u 1.2 ]",
+        "alter @ven[pwl] = [ 0 0 0.3u 0 0.3005u 1.2 ]",
+        "alter @vtest[pwl] = [ 0 0 0.3u 0 0.3005u 1.2 ]",
+        f"alter @vrst[pwl] = [ 0 0 {number(WAKE_RESET_END)} 0 {number(WAKE_RESET_END + 1e-9)} {number(vlogic)} ]",
+        "alter @vtst[pwl] = [ 0 0 0.2u 3 ]",
+    ]
+
+
+def probe_control(control):
+    """The deck's source settings and temperature, then its first PROBE of transient: the same
+    operating point as the whole deck's."""
+    kept = [line for line in control if line.startswith(("alter ", "option "))]
+    return ["set numdgt=8", *kept, f"tran 0.1n {number(PROBE)}"]
+
+
+def clean_start(folder, name, title, body, control, header=None, netlist=None):
+    """True where the deck's operating point is found without trouble (OP_TROUBLE or any error)."""
+    deck = spicerun.write_deck(folder / f"{name}_probe.sp", title, body, probe_control(control), header, netlist)
+    try:
+        text = spicerun.run(deck, folder / f"{name}_probe.log", folder, check=lambda text, log: None)
+    except SpiceError:
+        return False
+    return troubled(text) is False
+
+
+def troubled(text):
+    """False for a log whose operating point was found without trouble; else the first line that
+    shows trouble, or a note that no transient started."""
+    for line in text.splitlines():
+        if OP_TROUBLE.search(line) or spicerun.ERROR_LINE.search(line):
+            return line.strip()
+    return False if "Initial Transient Solution" in text else "no initial transient solution"
 
 
 def bits(code):
@@ -112,12 +174,12 @@ def number(value):
     return f"{value:.6g}"
 
 
-def window(half):
+def window(half, start=WINDOW_FROM):
     """Mean VOUT, its highest and lowest over one whole limit cycle from WINDOW_FROM: first to
     second rise of cmp."""
     return [
-        f"meas tran w_t1 when v(cmp)={number(half)} rise=1 td={number(WINDOW_FROM)}",
-        f"meas tran w_t2 when v(cmp)={number(half)} rise=2 td={number(WINDOW_FROM)}",
+        f"meas tran w_t1 when v(cmp)={number(half)} rise=1 td={number(start)}",
+        f"meas tran w_t2 when v(cmp)={number(half)} rise=2 td={number(start)}",
         "meas tran w_mean avg v(vout) from=$&w_t1 to=$&w_t2",
         "meas tran w_vmax max v(vout) from=$&w_t1 to=$&w_t2",
         "meas tran w_vmin min v(vout) from=$&w_t1 to=$&w_t2",
@@ -148,19 +210,20 @@ def one_cycle(half):
     return [*resume_until(*low), *resume_until(*high), *resume_until(*low), *resume_until(*high)]
 
 
-def search_control(vlogic, settle, step=SEARCH_STEP):
-    """The .control lines of the search."""
+def search_control(vlogic, settle, step=SEARCH_STEP, wake=False):
+    """The .control lines of the search, from the operating point or from VIN = 0."""
     # only the nodes that the figures read: the whole circuit at a 0.1 ns step otherwise keeps
     # several GB a run, and eleven runs side by side ran the machine out of memory
     keep = f"save {' '.join(SAVED)}"
     lines = [
         "set numdgt=8",
         keep,
+        *(wake_search(vlogic) if wake else []),
         f"option temp={number(TRIM_TEMP)}",
         # the search ends where done rises, a clock cycle after the code reaches sar; a search
         # that never raises done runs to its longest time and fails in decode
         f"stop when v(done) > {number(vlogic / 2)}",
-        f"tran 1n {number(search_time(settle))} 0 {number(step)}",
+        f"tran 1n {number(search_time(settle, wake))} 0 {number(step)}",
         "delete all",
         keep,
     ]
@@ -187,44 +250,50 @@ def expected_threshold(found, code):
     return TARGET * below[0] / below[1]
 
 
-def regulation(vdd, temp, fuses, expected, step):
+def regulation(vdd, temp, fuses, expected, step, wake=False):
     """The regulation at the corner: VIN, en and the code on the fuse pins (fuses, LSB first) from
     the operating point, test low; the tester steps from above the expected threshold to below it,
-    the relay opens at RELAY_OPEN, and one whole limit cycle is measured from WINDOW_FROM."""
+    the relay opens at RELAY_OPEN, and one whole limit cycle is measured from WINDOW_FROM. With
+    wake, VIN, en, the pins and the tester ramp from 0 and the times are the WAKE ones."""
     half = vdd / 2
     above, below = number(expected + HOLD_ABOVE), number(expected - HOLD_BELOW)
-    lines = [
-        f"alter @vin[pwl] = [ 0 {number(vdd)} 1 {number(vdd)} ]",
-        f"alter @ven[pwl] = [ 0 {number(vdd)} 1 {number(vdd)} ]",
-        "alter @vtest[pwl] = [ 0 0 1 0 ]",
-        f"alter @vtst[pwl] = [ 0 {above} {number(HOLD_STEP)} {above} {number(2 * HOLD_STEP)} {below} 1 {below} ]",
-        f"alter @vrel[pwl] = [ 0 1 {number(RELAY_OPEN)} 1 {number(RELAY_OPEN + 10e-9)} 0 ]",
-    ]
-    lines += [f"alter @vt{k}[pwl] = [ 0 {fuse} 1 {fuse} ]" for k, fuse in enumerate(fuses)]
+    relay, start = (WAKE_RELAY_OPEN, WAKE_WINDOW_FROM) if wake else (RELAY_OPEN, WINDOW_FROM)
+    if wake:
+        lines = [f"alter @vin[pwl] = [ 0 0 0.2u {number(vdd)} ]", f"alter @ven[pwl] = [ 0 0 0.2u {number(vdd)} ]",
+                 "alter @vtest[pwl] = [ 0 0 1 0 ]", f"alter @vtst[pwl] = [ 0 0 0.2u {below} ]"]
+        lines += [f"alter @vt{k}[pwl] = [ 0 0 0.2u {fuse} ]" for k, fuse in enumerate(fuses)]
+    else:
+        lines = [f"alter @vin[pwl] = [ 0 {number(vdd)} 1 {number(vdd)} ]",
+                 f"alter @ven[pwl] = [ 0 {number(vdd)} 1 {number(vdd)} ]", "alter @vtest[pwl] = [ 0 0 1 0 ]",
+                 f"alter @vtst[pwl] = [ 0 {above} {number(HOLD_STEP)} {above} {number(2 * HOLD_STEP)} {below} 1 {below} ]"]
+        lines += [f"alter @vt{k}[pwl] = [ 0 {fuse} 1 {fuse} ]" for k, fuse in enumerate(fuses)]
+    lines.append(f"alter @vrel[pwl] = [ 0 1 {number(relay)} 1 {number(relay + 10e-9)} 0 ]")
     lines += [
         f"option temp={number(temp)}",
         # KLU met a singular matrix in the gmin steps of this operating point (the clock driver's
         # header, at typical); Sparse converged at once to the same point, at about 15 % more CPU
         "option sparse",
-        f"stop when time > {number(WINDOW_FROM)}",
+        f"stop when time > {number(start)}",
         f"tran 1n {number(STOP)} 0 {number(step)}",
-        f"let ok = (time{LAST} gt {number(WINDOW_FROM)}) and (time{LAST} lt {number(STOP * (1 - 1e-6))})",
+        f"let ok = (time{LAST} gt {number(start)}) and (time{LAST} lt {number(STOP * (1 - 1e-6))})",
         *one_cycle(half),
         "delete all",
         # defined once the transient's plot is the current one, so that print names them plainly
-        f"let w_from = {number(WINDOW_FROM)}",
-        *window(half),
+        f"let w_from = {number(start)}",
+        f"let w_wake = {int(wake)}",
+        *window(half, start),
         # the pump ran against the tester, so its stages were charged when the relay opened
-        f"meas tran hold_cmp find v(cmp) at={number(RELAY_OPEN)}",
+        f"meas tran hold_cmp find v(cmp) at={number(relay)}",
         f"let test_high = vecmax(v(test)) gt {number(half)}",
     ]
     return lines
 
 
-def regulation_control(vdd, temp, code, expected, step, figures):
+def regulation_control(vdd, temp, code, expected, step, figures, wake=False):
     """The .control lines of a regulation at code, its window written to figures."""
     fuses = [number(bit * vdd) for bit in bits(code)]
-    return ["set numdgt=8", f"save {' '.join(REGULATION_SAVED)}", *regulation(vdd, temp, fuses, expected, step),
+    return ["set numdgt=8", f"save {' '.join(REGULATION_SAVED)}",
+            *regulation(vdd, temp, fuses, expected, step, wake),
             f"print {' '.join(WINDOW_NAMES)} > {figures}"]
 
 
@@ -265,11 +334,12 @@ def whole_cycles(values, which):
 
 
 def checked(values, which, vdd):
-    """A regulation's window, refused where test was high or the pump did not run against the
-    tester (its stages then start the window uncharged)."""
+    """A regulation's window, refused where test was high or, from the operating point, the pump
+    did not run against the tester (its stages then start the window uncharged; after a wake the
+    window starts bursts later)."""
     if values["test_high"] != 0:
         raise SpiceError(f"test was high in the {which} regulation")
-    if values["hold_cmp"] < vdd / 2:
+    if not values["w_wake"] and values["hold_cmp"] < vdd / 2:
         raise SpiceError(f"cmp was low at the relay's opening in the {which} regulation: the tester "
                          f"held VOUT above the threshold")
     return whole_cycles(values, which)
@@ -295,10 +365,12 @@ def run(folder, vdd, temp, vlogic, header=None, netlist=None):
 
     # search
     spicerun.existing(folder / DESIGN, "the Icarus design")
+    wake = not clean_start(folder, "trim_run", title, body, search_control(vlogic, settle), header, netlist)
+    search_body = [*body, *train(*WAKE_TRAIN)] if wake else body
     search_retries = 0
     for step in (SEARCH_STEP, SEARCH_RETRY_STEP):
-        deck = spicerun.write_deck(folder / "trim_run.sp", title, body, search_control(vlogic, settle, step),
-                                   header, netlist)
+        deck = spicerun.write_deck(folder / "trim_run.sp", title, search_body,
+                                   search_control(vlogic, settle, step, wake), header, netlist)
         log = folder / "trim_run.log"
         try:
             text = spicerun.run(deck, log, folder)
@@ -319,18 +391,24 @@ def run(folder, vdd, temp, vlogic, header=None, netlist=None):
                    for which, at in jobs.items()}
     retries = {which: job.result() for which, job in retries.items()}
     found, nominal = (spicerun.read_values(folder / WINDOWS[which], WINDOW_NAMES) for which in jobs)
-    return {**figures(search, found, nominal, vlogic, vdd), "regulation_retries": sum(retries.values()),
-            "search_retries": search_retries}
+    return {**figures(search, found, nominal, vlogic, vdd),
+            "regulation_retries": sum(tries for tries, _ in retries.values()),
+            "search_retries": search_retries,
+            "wakes": int(wake) + sum(woke for _, woke in retries.values())}
 
 
 def regulate(folder, title, body, vdd, temp, code, expected, which, header=None, netlist=None):
-    """A regulation at code in an ngspice of its own, run again at a shorter step where it
-    stopped; returns the number of such runs."""
+    """A regulation at code in an ngspice of its own, from VIN = 0 where its operating point is
+    not found cleanly, and run again at a shorter step where it stopped; returns the number of
+    such runs and whether it woke."""
     retries = 0
     name = Path(WINDOWS[which]).stem
+    kept = regulation_body(body)
+    wake = not clean_start(folder, name, title, kept,
+                           regulation_control(vdd, temp, code, expected, MAX_STEP, WINDOWS[which]), header, netlist)
     for step in (MAX_STEP, *RETRY_STEPS):
-        deck = spicerun.write_deck(folder / f"{name}.sp", title, regulation_body(body),
-                                   regulation_control(vdd, temp, code, expected, step, WINDOWS[which]),
+        deck = spicerun.write_deck(folder / f"{name}.sp", title, kept,
+                                   regulation_control(vdd, temp, code, expected, step, WINDOWS[which], wake),
                                    header, netlist)
         log = folder / f"{name}.log"
         try:
@@ -344,7 +422,7 @@ def regulate(folder, title, body, vdd, temp, code, expected, which, header=None,
             # told by its figure regulation_retries alone
             retries += 1
     check_temperatures(text, temp)
-    return retries
+    return retries, wake
 
 
 def check_temperatures(text, temp):
@@ -377,6 +455,7 @@ def main():
     print(f"code = {found['code']}")
     print(f"regulation_retries = {found['regulation_retries']}")
     print(f"search_retries = {found['search_retries']}")
+    print(f"wakes = {found['wakes']}")
     print(f"trimmed_cycle_us = {found['trimmed_cycle_us']:.3f}")
     print(f"trimmed_ripple_mv = {found['trimmed_ripple_mv']:.1f}")
     print(f"regulation_end_us = {found['regulation_end_us']:.3f}")

@@ -30,7 +30,7 @@ VDD = 1.08
 def window(mean, t1=0.5e-6, t2=1.2e-6, **changed):
     """A regulation's window file: one whole cycle from t1 to t2, 80 mV peak to peak."""
     values = {"w_from": trim_bench.WINDOW_FROM, "w_t1": t1, "w_t2": t2, "w_mean": mean,
-              "w_vmax": mean + 0.03, "w_vmin": mean - 0.05, "hold_cmp": VDD, "test_high": 0.0}
+              "w_vmax": mean + 0.03, "w_vmin": mean - 0.05, "hold_cmp": VDD, "test_high": 0.0, "w_wake": 0.0}
     values.update(changed)
     return values
 
@@ -106,6 +106,9 @@ def test_figures_refuse_test_high_or_a_tester_above_the_threshold():
     for found, nominal in ((window(3.01, hold_cmp=0.01), window(3.0)), (window(3.01), window(3.0, hold_cmp=0.01))):
         with pytest.raises(SpiceError, match="relay"):
             trim_bench.figures(search(12), found, nominal, VLOGIC, VDD)
+    # after a wake the window starts bursts later, so cmp at the relay's opening does not matter
+    woke = trim_bench.figures(search(12), window(3.01), window(3.0, hold_cmp=0.01, w_wake=1.0), VLOGIC, VDD)
+    assert woke["untrimmed_err_pct"] == pytest.approx(0.0)
 
 
 def test_expected_threshold_follows_the_found_code():
@@ -263,3 +266,59 @@ def test_retry_runs_the_code_at_the_corner_and_the_shorter_step():
     assert "tran 1n 8e-06 0 7e-11" in lines
     assert lines[-1] == f"print {' '.join(trim_bench.WINDOW_NAMES)} > w.txt"
     assert trim_bench.MAX_STEP > trim_bench.RETRY_STEPS[0] > trim_bench.RETRY_STEPS[1]
+
+
+def test_wake_train_holds_its_spacing_over_its_span():
+    lines = trim_bench.train(0.3e-6, 0.4e-6, 50e-12)
+    assert lines[0].startswith("Vwake_train wake_train 0 pwl(0 0")
+    assert lines[-1] == "Rwake_train wake_train 0 1k"
+    values = [float(v) for line in lines[1:-1] for v in line.lstrip("+ ").rstrip(")").split()]
+    times, levels = values[0::2], values[1::2]
+    assert len(times) == 2001
+    assert times[0] == pytest.approx(0.3e-6) and times[-1] == pytest.approx(0.4e-6)
+    steps = [b - a for a, b in zip(times, times[1:])]
+    assert min(steps) == pytest.approx(50e-12, rel=1e-3)
+    assert max(steps) == pytest.approx(50e-12, rel=1e-3)
+    assert set(levels) == {0.0, 1.0}
+
+
+def test_operating_point_trouble_is_told_from_a_clean_start():
+    start = "Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\n"
+    solution = "\nInitial Transient Solution\n--------------------------\n"
+    assert trim_bench.troubled(start + solution) is False
+    assert trim_bench.troubled(solution) is False
+    for trouble in ("Warning: singular matrix:  check node n.xdut.xdrv.xh.nsg13_hv_pmos#SI",
+                    "Warning: Dynamic gmin stepping failed", "Warning: source stepping failed",
+                    "Note: Transient op started", "Error: Transient op failed, timestep too small"):
+        assert trim_bench.troubled(start + trouble + "\n" + solution) == trouble
+    # a log that never reached the transient
+    assert trim_bench.troubled(start) == "no initial transient solution"
+    assert trim_bench.troubled("") == "no initial transient solution"
+
+
+def test_probe_keeps_the_sources_and_temperature_and_runs_1_ns():
+    lines = trim_bench.regulation_control(1.08, -20.0, 19, 3.0, trim_bench.MAX_STEP, "w.txt")
+    probe = trim_bench.probe_control(lines)
+    assert probe[-1] == "tran 0.1n 1e-09"
+    assert [line for line in probe if line.startswith("alter ")] == [line for line in lines if line.startswith("alter ")]
+    assert "option temp=-20" in probe and "option sparse" in probe
+    assert not any(line.startswith(("stop ", "meas ", "print ", "resume")) for line in probe)
+
+
+def test_a_woken_deck_ramps_from_0_and_waits_for_the_tap():
+    lines = trim_bench.regulation_control(1.2, 27.0, 19, 3.0, trim_bench.MAX_STEP, "w.txt", wake=True)
+    assert "alter @vin[pwl] = [ 0 0 0.2u 1.2 ]" in lines
+    assert "alter @vtst[pwl] = [ 0 0 0.2u 2.95 ]" in lines
+    assert "alter @vt0[pwl] = [ 0 0 0.2u 1.2 ]" in lines
+    assert "alter @vrel[pwl] = [ 0 1 5e-07 1 5.1e-07 0 ]" in lines
+    assert "stop when time > 2e-06" in lines
+    assert "meas tran w_t1 when v(cmp)=0.6 rise=1 td=2e-06" in lines
+    assert "meas tran hold_cmp find v(cmp) at=5e-07" in lines
+    settled = trim_bench.regulation_control(1.2, 27.0, 19, 3.0, trim_bench.MAX_STEP, "w.txt")
+    assert "stop when time > 2.5e-07" in settled
+    assert "meas tran hold_cmp find v(cmp) at=2e-07" in settled
+    search = trim_bench.search_control(1.2, 20, wake=True)
+    assert "alter @vrst[pwl] = [ 0 0 5e-07 0 5.01e-07 1.2 ]" in search
+    assert f"tran 1n {trim_bench.number(trim_bench.search_time(20, True))} 0 2e-09" in search
+    assert trim_bench.search_time(20, True) - trim_bench.search_time(20) == pytest.approx(0.4e-6)
+    assert not any(line.startswith("alter ") for line in trim_bench.search_control(1.2, 20))

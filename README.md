@@ -4,10 +4,13 @@ adaptrail is a regulated 3.0 V gate-drive rail for a wearable biopotential chip 
 pumped from the 1.2 V core supply (VIN 1.08 to 1.32 V), trimmed in production, and powers the level
 shifter that drives an electrode-switch gate. A four-stage Dickson pump with gate-boosted sg13_hv
 PMOS transfer switches runs in bursts of whole 20 MHz clock cycles, gated by a hysteretic
-comparator that compares a trimmed rhigh divider with the 0.6 V reference. The same comparator
-serves the production trim: in test mode a successive-approximation search in SystemVerilog
-(rtl/ar_trim.sv) finds the divider code at a forced 3.00 V, approaching each decision from the run
-state, so the comparator's offset and the divider's error are trimmed out together.
+comparator that compares a trimmed rhigh divider with the 0.6 V reference. Its hysteresis is a
+switched current, a twentieth of its tail current, so it is set by a ratio of matched devices and
+the absolute temperature. The same comparator serves the production trim: in test mode it keeps no
+memory, and a successive-approximation search in SystemVerilog (rtl/ar_trim.sv) finds the divider
+code at a forced 3.00 V, so the comparator's offset and the divider's error are trimmed out
+together. In test mode the divider's tap sits 0.53 % above its regulation ratio, which centres the
+trimmed mean against the search's truncation and half the hysteresis.
 
 Every analog block is hand-written SPICE on the kit's devices (cells/), one block a file, with the
 reasons for the sizes beside the devices. The pump core ar_pump is drawn by a klayout.db script
@@ -38,8 +41,8 @@ doc/datasheet.md, the design review table doc/design_review.rst.
 |---|---|
 | cells/ar_clkdrv.spice | non-overlapping clock driver, sg13_lv chains behind an sg13_hv header, gating latch, doubled boost supply (cross-coupled sg13_hv doubler) and active-low boost phases on it |
 | cells/ar_pump.spice | four-stage Dickson pump, cap_cmim stages, sg13_hv PMOS switches with switched wells, boost caps, keepers, shutdown bleeds to VOUT |
-| cells/ar_divider.spice | rhigh divider with compensation caps, 32-code tap mux, code select, unburned-pin keepers, VOUT discharge |
-| cells/ar_comp.spice | hysteretic comparator, long-channel NMOS input pair, rhigh bias, enable foot |
+| cells/ar_divider.spice | rhigh divider with compensation caps, 32-code tap mux, code select, test-mode offset segment, unburned-pin keepers, VOUT discharge |
+| cells/ar_comp.spice | hysteretic comparator: NMOS input pair in weak inversion, hysteresis from a switched current of bias units (1/20 of the tail), test input, rhigh bias, enable foot |
 | cells/ar_lvlshift.spice | cross-coupled sg13_hv level shifter and tapered driver into 2 pF |
 | cells/adaptrail.spice | top level: the five blocks and the 100 pF cap_cmim decap |
 | layout/ar_pump.py | the pump core's layout (build/gds/ar_pump.gds, `make layout`) |
