@@ -32,6 +32,11 @@ xmh1 a nb h1 vss sg13_lv_nmos w=1u l=4u
 xmh2 h1 nb h2 vss sg13_lv_nmos w=1u l=4u
 xmh3 h2 nb h3 vss sg13_lv_nmos w=1u l=4u
 xmh4 h3 nb hb vss sg13_lv_nmos w=1u l=4u
+* h3 held at wake
+* At wake hb follows vs down while the switches are off, so xmh4's channel forms and draws its
+* charge from h3, a node of a few fF: h3 reached 2.2 V at fast (lv rating 1.65 V, stress bench).
+* This mos cap, depleted while running, inverts as h3 rises against vs, like the tail's xmcc.
+xmch vs h3 vs vss sg13_lv_nmos w=1u l=4u
 xmso hb out vs vss sg13_lv_nmos w=0.3u l=0.13u
 xmst hb test vs vss sg13_lv_nmos w=0.3u l=0.13u
 
