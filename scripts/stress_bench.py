@@ -127,9 +127,21 @@ def figure_name(index, label):
     return f"m{index}_{label.replace('-', '')}"
 
 
+def time_name(index, label):
+    return f"t{index}_{label.replace('-', '')}"
+
+
+def peak_time(first, second, name):
+    """The earliest time at which a pair's magnitude reaches its largest value, the vector name."""
+    if first == second:
+        return "0"
+    magnitude = difference(first, second).removeprefix("vecmax(")[:-1]
+    return f"vecmin(time + (({magnitude}) lt {name}))"
+
+
 def control(devices):
     """ngspice lines that run the transient and print, for every terminal pair of every device, its
-    largest absolute voltage, and the last time point, to FIGURES."""
+    largest absolute voltage and the earliest time of it, and the last time point, to FIGURES."""
     nodes = sorted({node for device in devices for node in device.nodes if node != "0"})
     for node in nodes:
         if not re.fullmatch(r"[a-z0-9_][\w.]*", node):
@@ -139,8 +151,9 @@ def control(devices):
     for index, device in enumerate(devices):
         names = []
         for label, first, second in device.pairs():
-            names.append(figure_name(index, label))
-            lines.append(f"let {names[-1]} = {difference(first, second)}")
+            names += [figure_name(index, label), time_name(index, label)]
+            lines.append(f"let {names[-2]} = {difference(first, second)}")
+            lines.append(f"let {names[-1]} = {peak_time(first, second, names[-2])}")
         lines.append(f"print {' '.join(names)} >> {FIGURES}")
     return lines
 
@@ -192,17 +205,29 @@ def measure(stimulus, folder, header=None, netlist=None):
     if temperature and not any(abs(float(value) - float(temperature)) < 0.01 for value in ran):
         raise SpiceError(f"ngspice did not run at {temperature} C")
 
-    names = ["stress_end"] + [figure_name(index, label) for index, device in enumerate(devices) for label, _, _ in device.pairs()]
+    names = ["stress_end"] + [name(index, label) for index, device in enumerate(devices) for label, _, _ in device.pairs()
+                              for name in (figure_name, time_name)]
     values = spicerun.read_values(folder / FIGURES, names)
     if values["stress_end"] < stop * (1 - 1e-6):
         raise SpiceError(f"the transient stopped at {values['stress_end']:.4g} s, short of {stop:.4g} s")
     found = worst(devices, values)
 
     with open(folder / "stress_devices.txt", "w") as table:
-        for index, device in enumerate(devices):
-            volts, label = largest(index, device, values)
-            table.write(f"{device.name} {device.cell} {volts:.4f} {label}\n")
+        table.writelines(table_lines(devices, values, values["stress_end"]))
     return devices, found
+
+
+def table_lines(devices, values, end):
+    """One line a device: name, cell, its largest voltage, the pair and the time of it in us. A time
+    outside the run is an error."""
+    lines = []
+    for index, device in enumerate(devices):
+        volts, label = largest(index, device, values)
+        when = values[time_name(index, label)]
+        if not 0 <= when <= end:
+            raise SpiceError(f"{device.name} {label} peaks at {when:.4g} s, outside the run (0 to {end:.4g} s)")
+        lines.append(f"{device.name} {device.cell} {volts:.4f} {label} {when * 1e6:.5f}\n")
+    return lines
 
 
 def main():

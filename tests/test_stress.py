@@ -33,12 +33,14 @@ def case_devices():
     return stress_bench.flatten(spicerun.logical_lines(CELLS) + spicerun.logical_lines(STIMULUS, titled=True))
 
 
-def figures(devices, chosen):
-    """Every pair of every device at 0.1 V, except those given as {(device, pair): volts}."""
+def figures(devices, chosen, times=None):
+    """Every pair of every device at 0.1 V and 10 ns, except those given as {(device, pair): volts}
+    and {(device, pair): seconds}."""
     values = {}
     for index, device in enumerate(devices):
         for label, _, _ in device.pairs():
             values[stress_bench.figure_name(index, label)] = chosen.get((device.name, label), 0.1)
+            values[stress_bench.time_name(index, label)] = (times or {}).get((device.name, label), 10e-9)
     return values
 
 
@@ -135,6 +137,58 @@ def test_negative_magnitude_fails():
         stress_bench.worst(EXPECTED, figures(EXPECTED, {("xtop", "plus-minus"): -2.0}))
 
 
+def test_peak_time_is_the_earliest_time_at_the_largest_value():
+    assert stress_bench.peak_time("a", "b", "m0_dg") == "vecmin(time + ((abs(v(a)-v(b))) lt m0_dg))"
+    assert stress_bench.peak_time("0", "n1", "m0_dg") == "vecmin(time + ((abs(v(n1))) lt m0_dg))"
+    assert stress_bench.peak_time("n1", "n1", "m0_dg") == "0"
+    lines = stress_bench.control(EXPECTED[:1])
+    assert "let m0_ds = vecmax(abs(v(a)-v(c)))" in lines
+    assert "let t0_ds = vecmin(time + ((abs(v(a)-v(c))) lt m0_ds))" in lines
+    assert "print m0_dg t0_dg m0_ds t0_ds m0_db t0_db m0_gs t0_gs m0_gb t0_gb m0_sb t0_sb >> stress_figures.txt" in lines
+
+
+def test_table_gives_each_device_its_largest_pair_and_its_time():
+    chosen = {("xdut.xhv.xn1", "d-s"): 3.4, ("xtop", "plus-minus"): 1.0}
+    times = {("xdut.xhv.xn1", "d-s"): 9.0e-9, ("xdut.xhv.xn1", "g-s"): 2.0e-9, ("xtop", "plus-minus"): 6.5e-9}
+    lines = stress_bench.table_lines(EXPECTED, figures(EXPECTED, chosen, times), 25e-9)
+    assert lines[0] == "xdut.xhv.xn1 sg13_hv_nmos 3.4000 d-s 0.00900\n"
+    assert lines[5] == "xtop cap_cmim 1.0000 plus-minus 0.00650\n"
+    assert lines[1] == "xdut.xhv.xp1 sg13_hv_pmos 0.1000 d-g 0.01000\n"
+
+
+@pytest.mark.parametrize("first, second", [(1.2, 0.6), (0.6, 1.2)])
+def test_table_time_follows_the_larger_pair_in_both_orders(first, second):
+    chosen = {("xdut.xlvp", "d-s"): first, ("xdut.xlvp", "s-b"): second}
+    times = {("xdut.xlvp", "d-s"): 3e-9, ("xdut.xlvp", "s-b"): 7e-9}
+    line = stress_bench.table_lines(EXPECTED, figures(EXPECTED, chosen, times), 25e-9)[4]
+    assert line == ("xdut.xlvp sg13_lv_pmos 1.2000 d-s 0.00300\n" if first > second
+                    else "xdut.xlvp sg13_lv_pmos 1.2000 s-b 0.00700\n")
+
+
+@pytest.mark.parametrize("when", [-1e-9, 26e-9])
+def test_peak_time_outside_the_run_fails(when):
+    values = figures(EXPECTED, {("xtop", "plus-minus"): 2.0}, {("xtop", "plus-minus"): when})
+    with pytest.raises(SpiceError, match="outside the run"):
+        stress_bench.table_lines(EXPECTED, values, 25e-9)
+
+
+def test_missing_or_garbled_peak_time_fails(tmp_path):
+    names = ["stress_end"] + [name(index, label) for index, device in enumerate(EXPECTED[:1])
+                              for label, _, _ in device.pairs() for name in (stress_bench.figure_name, stress_bench.time_name)]
+    file = tmp_path / "figures.txt"
+    lines = [f"{name} = 1e-09" for name in names]
+    file.write_text("\n".join(lines[:-1]) + "\n")
+    with pytest.raises(SpiceError, match="first t0_sb"):
+        spicerun.read_values(file, names)
+    file.write_text("\n".join(lines[:-1] + ["t0_sb = -nan"]) + "\n")
+    with pytest.raises(SpiceError):
+        spicerun.read_values(file, names)
+    values = figures(EXPECTED, {})
+    del values[stress_bench.time_name(5, "plus-minus")]
+    with pytest.raises(KeyError):
+        stress_bench.table_lines(EXPECTED, values, 25e-9)
+
+
 def test_parse_values_reads_name_equals_number():
     assert spicerun.parse_values("m0_dg = 2.5e+00\n\n  m0_ds=-1.25\nx.y = 3\n") == {"m0_dg": 2.5, "m0_ds": -1.25, "x.y": 3.0}
 
@@ -208,6 +262,12 @@ def test_ngspice_run_gives_the_known_largest_voltages(signoff_environment):
     assert "# hv worst: xdut.xhv.xn1 d-s, of 2 devices" in done.stdout
     assert "# cmim worst: xdut.xcap.xc2 plus-minus, of 2 devices" in done.stdout
     assert "# lv worst: xdut.xlvp d-g, of 2 devices" in done.stdout
+    # each device's largest pair and the earliest time of it: c is at 1.9 V from 9 ns, b at 1.0 V
+    # from 6 ns, a at -1.5 V from 3 ns
+    table = [line.split() for line in (Path(signoff_environment["SIGNOFF_DIR"]) / "stress_devices.txt").read_text().splitlines()]
+    assert [(row[0], row[3]) for row in table] == [("xdut.xhv.xn1", "d-s"), ("xdut.xhv.xp1", "d-g"), ("xdut.xlv.xn1", "g-s"),
+                                                   ("xdut.xcap.xc2", "plus-minus"), ("xdut.xlvp", "d-g"), ("xtop", "plus-minus")]
+    assert [float(row[4]) * 1e3 for row in table] == pytest.approx([9.0, 6.0, 3.0, 9.0, 6.0, 6.0], abs=0.05)
 
 
 def test_ngspice_error_fails(signoff_environment):
