@@ -23,7 +23,7 @@ Rout vout_s vout 10
 Xdrv vin 0 en test cmp ck ckb p1 p2 b1n b2n ar_clkdrv
 Xpump vin vout p1 p2 b1n b2n 0 ar_pump
 
-.tran 0.5n 3.5u 0 0.1n
+.tran 0.5n 3u 0 0.1n
 .save v(p1) v(p2) v(b1n) v(b2n) i(Vout) i(Vin) v(xpump.n4) v(xpump.g4) v(vout) v(xdrv.vg) v(xdrv.vb2)
 + v(xpump.n1) v(xpump.g1) v(xpump.n2) v(xpump.g2) v(xpump.n3) v(xpump.g3)
 .csparam vhalf={vdd/2}
@@ -62,9 +62,10 @@ meas tran vsg1_min min off1 from=1.2u to=2u
 meas tran vsg3_min min off3 from=1.2u to=2u
 meas tran vsg2_min min off2 from=1.2u to=2u
 
-* reverse current: between vout and the pump 1 us into the burst gap, once the last burst's tail
-* has died away; its magnitude bounds the current from vout back into the pump
-meas tran irev avg i(Vout) from=3u to=3.5u
+* reverse current: between vout and the pump 0.5 us into the burst gap; its magnitude bounds the
+* current from vout back into the pump. The last burst's tail still adds to it there, which errs
+* high: 0.74 nA at typical and 4.8 nA at slow, against 0.17 and 0.46 nA from 3 us
+meas tran irev avg i(Vout) from=2.5u to=3u
 let iout_ua = iout*1e6
 let iin_ua = -iin*1e6
 let reverse_ua = abs(irev)*1e6
