@@ -2,7 +2,7 @@ wake from shutdown with VLOGIC off, 10 uA load
 .include ../cells/adaptrail.spice
 .include rail_pins.inc
 .include rail_clock.inc
-.param ten=1u tramp=2u treg=0.3u tstop=10u
+.param ten=0.3u tramp=2u treg=0.3u tstop=10u
 
 * VIN ramps with en low; the 1.2 V logic domain stays off
 Vin vin_s 0 pwl(0 0 0.2u {vdd})
