@@ -17,5 +17,6 @@ Rinp in_s in 1k
 Xdut vin 0 en test ck ckb vref in trim0 trim1 trim2 trim3 trim4 sar0 sar1 sar2 sar3 sar4 vout drv cmp adaptrail
 Rload vout 0 300k
 
-.tran 1n 12u 0 0.1n
+* ends 0.5 us after the second wake: its largest voltages lie within 0.25 us of it
+.tran 1n 10.5u 0 0.1n
 .end

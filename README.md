@@ -174,8 +174,30 @@ figures before and after:
 | pump (signoff/ar_pump.toml) | 3.5 us | 456, 190 | 56.829 uA, 0.17 nA; the same; slow 48.614 uA, 0.46 nA (184 s) |
 | stress | 12 us | 1116 | 3.0819 V, 3.0819 V, 1.4718 V |
 
-Tried and dropped: a head start closer to the limit cycle (notes on the higher head start) and a
-0.5 ns step with trains of breakpoints over the spans that switch (notes on the train's cost).
+A second round (bench runs of 2026-12-25, same machine, 3 runs side by side; before: the first
+round's runs, the stress bench's rerun at each corner). The stress bench ends 0.5 us after its
+second wake: its table of each device's largest voltage now gives the time of it, and at every
+corner every figure's maximum lies before 8.01 us and every device's above 1.38 V before 10.3 us,
+so the cut span holds none. The startup bench wakes at 0.3 us instead of 1 us. The pump bench
+averages its reverse current from 2.5 to 3 us instead of 3 to 3.5 us, where the last burst's tail
+still adds to it; its pump current's window is unchanged.
+
+| bench | corner | simulated | CPU s before, after | figures before, after |
+|---|---|---|---|---|
+| stress | fast | 12 us, now 10.5 us | 1082, 866 | 3.1505, 3.0584, 1.5334 V; the same, and every device's maximum |
+| stress | typical, slow | 12 us, now 10.5 us | 1125, 1201 (not rerun) | 3.0819, 3.0819, 1.4718 V; 3.1434, 3.0696, 1.2872 V; maxima before 6.8 us |
+| startup (VIN 1.08 V) | typical | 7.49 us, now 6.91 us | 792, 656 | 4.836, 4.840 us |
+| startup | slow | 8.83 us, now 7.95 us | 862, 748 | 5.188, 5.239 us |
+| startup | fast | 6.90 us, now 6.17 us | 699, 562 | 4.883, 4.884 us |
+| pump | typical | 3.5 us, now 3 us | 190, 131 | 56.829 uA, 0.17 nA; 56.829 uA, 0.74 nA |
+| pump | slow | 3.5 us, now 3 us | 184, 145 | 48.614 uA, 0.46 nA; 48.614 uA, 4.8 nA |
+
+With the planted pump faults on the 3 us deck the pump current is 0.037 uA (boost phases swapped,
+fast), 35.55 uA (fast) and 27.12 uA (slow) with the second capacitor at a quarter: the row fails.
+
+Tried and dropped: a head start closer to the limit cycle (notes on the higher head start), a
+0.5 ns step with trains of breakpoints over the spans that switch (notes on the train's cost), and
+the stress sequence moved 0.7 us earlier (notes on the stress bench's earlier wake).
 
 Wall time of each run in the CI run (8 cores, both configurations side by side, so runs share the
 machine; from each run folder's first to last file):
