@@ -124,7 +124,7 @@ def test_eff_window_that_never_closes_prints_nothing(tmp_path):
     assert values == {}
 
 
-def startup_rail(first_fall, period=0.45e-6, ten=1e-6, low=2.97, high=3.07, creep=0.0):
+def startup_rail(first_fall, period=0.45e-6, ten=0.3e-6, low=2.97, high=3.07, creep=0.0):
     """cmp high from just after the wake to first_fall, then high for 0.4 of each cycle; VOUT
     ramps linearly from 0 at the wake to high at first_fall, then saws from low to high over each
     cycle, each cycle creep higher than the one before."""
@@ -142,23 +142,23 @@ def startup_rail(first_fall, period=0.45e-6, ten=1e-6, low=2.97, high=3.07, cree
 
 
 def test_startup_known_settling_time(tmp_path):
-    # VOUT rises from 0 at 1 us to 3.07 V at 5.5 us; final mean 3.02 V, band 2.9596 V, reached at
-    # 1 us + 4.5 us * 2.9596 / 3.07
-    values, _ = run_deck(tmp_path, "startup", startup_rail(5.5e-6))
+    # VOUT rises from 0 at the wake (0.3 us) to 3.07 V at 4.8 us; final mean 3.02 V, band 2.9596 V,
+    # reached at 0.3 us + 4.5 us * 2.9596 / 3.07
+    values, _ = run_deck(tmp_path, "startup", startup_rail(4.8e-6))
     assert values["vfinal_v"] == pytest.approx(3.02, abs=2e-3)
     assert values["t_settle_us"] == pytest.approx(4.5 * 0.98 * 3.02 / 3.07, abs=0.01)
 
 
 def test_startup_that_never_regulates_prints_nothing(tmp_path):
     # cmp never falls: VOUT never reaches its threshold
-    sources = ["Vcmp cmp 0 pwl(0 0 1.01u 0 1.011u 1.2)", "Vout vout 0 pwl(0 0 1u 0 10u 2.9)"]
+    sources = ["Vcmp cmp 0 pwl(0 0 0.31u 0 0.311u 1.2)", "Vout vout 0 pwl(0 0 0.3u 0 10u 2.9)"]
     values, _ = run_deck(tmp_path, "startup", sources)
     assert values == {}
 
 
 def test_startup_still_creeping_prints_nothing(tmp_path):
     # each cycle 20 mV above the one before: two whole cycles differ by more than 0.5 %
-    values, _ = run_deck(tmp_path, "startup", startup_rail(5.5e-6, creep=0.02))
+    values, _ = run_deck(tmp_path, "startup", startup_rail(4.8e-6, creep=0.02))
     assert values == {}
 
 
