@@ -185,7 +185,7 @@ still adds to it; its pump current's window is unchanged.
 | bench | corner | simulated | CPU s before, after | figures before, after |
 |---|---|---|---|---|
 | stress | fast | 12 us, now 10.5 us | 1082, 866 | 3.1505, 3.0584, 1.5334 V; the same, and every device's maximum |
-| stress | typical, slow | 12 us, now 10.5 us | 1125, 1201 (not rerun) | 3.0819, 3.0819, 1.4718 V; 3.1434, 3.0696, 1.2872 V; maxima before 6.8 us |
+| stress | typical, slow | 12 us, now 10.5 us | 1125, 1201 (not rerun) | 3.0819, 3.0819, 1.4718 V; 3.1434, 3.0696, 1.2872 V; maxima before 7.4 us |
 | startup (VIN 1.08 V) | typical | 7.49 us, now 6.91 us | 792, 656 | 4.836, 4.840 us |
 | startup | slow | 8.83 us, now 7.95 us | 862, 748 | 5.188, 5.239 us |
 | startup | fast | 6.90 us, now 6.17 us | 699, 562 | 4.883, 4.884 us |
