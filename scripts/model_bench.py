@@ -50,6 +50,8 @@ RAIL_START, RAIL_LATE, RAIL_STOP = 1.5e-6, 3.8e-6, 5.0e-6
 T_COMPARATOR = 30e-9
 T_LOOP = 60e-9
 NOISE_LOW = 1e3
+# the thresholds' sweeps reach 150 mV either side of VOUT
+SWEEP_SPAN = 0.15
 # the model's search for its optimum
 FREQUENCIES = np.geomspace(5e6, 80e6, 41)
 RATIOS = np.geomspace(2, 200, 41)
@@ -239,9 +241,11 @@ def comp_deck(vdd, vout=VOUT):
         "noise v(tap) vhold dec 20 1k 1meg",
         "setplot noise3",
         "wrdata tap_noise.txt onoise_spectrum",
-        f"dc vhold {number(vout - 0.03)} {number(vout + 0.03)} 0.0001",
+        # 150 mV either side: the untrimmed thresholds at code 16 lie up to about 1.1 % off 3.0 V
+        # at the corners (a 30 mV window missed the lower one at fast)
+        f"dc vhold {number(vout - SWEEP_SPAN)} {number(vout + SWEEP_SPAN)} 0.0001",
         "wrdata comp_up.txt v(cmp)",
-        f"dc vhold {number(vout + 0.03)} {number(vout - 0.03)} -0.0001",
+        f"dc vhold {number(vout + SWEEP_SPAN)} {number(vout - SWEEP_SPAN)} -0.0001",
         "wrdata comp_down.txt v(cmp)",
     ]
     return body, control
