@@ -34,8 +34,21 @@ that needs to fit 14,400 CPU s in all. At typical one run took 934 CPU s: 480 s 
 - With KLU these operating points met a singular matrix in their gmin steps (the clock driver's
   header at typical); the regulation decks select Sparse, which converged at once to the same point.
 
-At typical the run now takes about 440 CPU s: 173 s of search and 265 s for the two regulations
-(1.2 us simulated each, side by side).
+At typical the run now takes about 350 to 440 CPU s: 173 s of search and 265 s for the two
+regulations (1.2 us simulated each, side by side).
+
+## Later: operating points not found cleanly
+
+The first sign-off run of this bench failed in seven of eleven runs. The whole rail's operating
+point at full bias is not always found cleanly: in four searches (KLU) and two regulations
+(Sparse) ngspice met singular matrices or failed its gmin and source stepping, and fell back to a
+transient operating point, which once failed outright (sample 1, code 16). Each deck is now run
+first for 1 ns (the same operating point); where that log shows any such line, the deck wakes from
+VIN = 0 instead, as the bench did before (ramps, a breakpoint train over the search's wake, the
+window after the tap has settled). Such a run costs more (sample 5: 790 CPU s, sample 8: 567 s,
+each with its search woken). The run prints how many of its three decks woke (wakes). After a
+wake the regulation's window starts bursts later, so the check of cmp at the relay's opening holds
+only for a deck started from its operating point.
 
 A window from the first fall of cmp, which saves about 0.3 us, was tried and dropped: the first
 burst after the relay opens starts from the tester's level and overshoots further (64.7 mV peak to
