@@ -57,61 +57,72 @@ doc/datasheet.md, the design review table doc/design_review.rst.
 ## Results
 
 The pump core is its extracted netlist (capacitance only) wherever it appears; the other blocks
-are schematics with estimated wire loads. "CI run" is the .ci/run of 2026-12-25 04:32 on a clean
-clone of commit 4f42bb4, with an empty HOME: signoff/adaptrail.toml and signoff/ar_pump.toml both
-ended SIGNOFF PASS (25 of 25 spec items and both faults in adaptrail, DRC, LVS, extraction, 3 of 3
-spec items and both faults in ar_pump), in 3268 s. A second .ci/run, on a clean clone of commit
-fc19178 (the trim bench with its trimmed_ripple_mv figure) at 06:23, also ended SIGNOFF PASS in
-both configurations, in 3161 s, with every sign-off figure equal to the first run's. Stretch rows
-gate nothing; the one missed is shutdown_current_stretch.
+are schematics with estimated wire loads. "CI run" is the .ci/run of 2026-12-25 14:04 on a clean
+clone of commit ec9536d, with an empty HOME: signoff/adaptrail.toml and signoff/ar_pump.toml both
+ended SIGNOFF PASS (32 of 32 spec items and both faults in adaptrail; DRC, LVS, extraction, 3 of 3
+spec items and both faults in ar_pump), in 2259 s of wall time and 15,436 CPU s. The commits after
+it change documents and notes only. Stretch rows gate nothing; the one missed is
+shutdown_current_stretch.
 
 | row | limit | typ_1p20V_27C | slow_1p08V_m20C | fast_1p32V_85C | run |
 |---|---|---|---|---|---|
-| function_typical, function (mean VOUT, code 16, 10 uA) | 2.76 to 3.24 V | 3.014 V | 3.023 V | 3.001 V | CI run |
-| vout_trimmed (10 uA, one whole limit cycle) | 2.94 to 3.06 V | 3.006 V (code 15) | 3.012 V (code 15) | 2.985 V (code 15) | CI run |
-| vout_trimmed_mismatch (8 samples at typical) | 2.94 to 3.06 V | 2.958 to 3.010 V | | | CI run |
-| untrimmed_error (stretch, reported) | | +0.45 % | +0.53 % | -0.01 % | CI run |
-| untrimmed_error_spread (stretch, 3 sigma of 8 samples) | | -5.78 % to +4.59 % | | | CI run |
-| ripple (10 uA, driver static) | at most 120 mV | 58.2 mV | 56.5 mV | 35.4 mV | CI run |
-| supply_current (10 uA) | at most 200 uA | 96.5 uA | | | CI run |
+| function_typical, function (mean VOUT, code 16, 10 uA) | 2.76 to 3.24 V | 2.985 V | 3.009 V | 2.968 V | CI run |
+| vout_trimmed (10 uA, one whole limit cycle) | 2.94 to 3.06 V | 2.996 V (code 17) | 3.013 V (code 17) | 2.977 V (code 17) | CI run |
+| vout_trimmed_mismatch (8 samples at typical) | 2.94 to 3.06 V | 2.991 to 3.008 V | | | CI run |
+| untrimmed_error (stretch, reported) | | -0.70 % | +0.05 % | -1.56 % | CI run |
+| untrimmed_error_spread (stretch, 3 sigma of 8 samples) | | 4.33 % | | | CI run |
+| ripple (10 uA, driver static) | at most 120 mV | 49.7 mV | 54.4 mV | 57.1 mV | CI run |
+| ripple_mismatch (own row, trimmed cycle, 8 samples) | at most 120 mV | 3.6 to 46.5 mV (3.6 mV in sample 1 is no limit cycle, see below) | | | CI run |
+| supply_current (10 uA) | at most 200 uA | 100.7 uA | | | CI run |
 | pump current into 3.0 V (own row, signoff/ar_pump.toml) | at least 35 uA | 56.8 uA | 48.6 uA | 61.9 uA | CI run |
-| reverse_current (own row, signoff/ar_pump.toml) | at most 0.1 uA | 0.17 nA | 0.46 nA | 0.41 nA | CI run |
-| startup (10 uA, VIN 1.08 V) | at most 10 us | 4.84 us | 5.20 us | 4.88 us | CI run |
-| efficiency (20 uA) | at least 18 % | 29.4 % | 37.3 % | 23.4 % | CI run |
-| efficiency_stretch (typical) | at least 25 % | 29.4 % | | | CI run |
-| shutdown_current (fast, 85 C) | at most 100 nA | | | 67.8 nA | CI run |
-| shutdown_current_stretch | at most 20 nA | | | 67.8 nA (missed, gates nothing) | CI run |
-| trim_span_low, trim_span_high | -8 %, +8 % | -8.66 %, +9.75 % | -8.61 %, +9.70 % | -8.71 %, +9.82 % | CI run |
-| unburned_code (own row) | at most -8 % | -8.66 % | -8.62 % | -8.71 % | CI run |
+| reverse_current (own row, signoff/ar_pump.toml) | at most 0.1 uA | 0.74 nA | 4.8 nA | 0.04 nA | CI run |
+| startup (10 uA, VIN 1.08 V) | at most 10 us | 4.80 us | 5.19 us | 4.79 us | CI run |
+| efficiency (20 uA) | at least 18 % | 28.4 % | 37.9 % | 21.8 % | CI run |
+| efficiency_stretch (typical) | at least 25 % | 28.4 % | | | CI run |
+| shutdown_current (fast, 85 C) | at most 100 nA | | | 68.1 nA | CI run |
+| shutdown_current_stretch | at most 20 nA | | | 68.1 nA (missed, gates nothing) | CI run |
+| trim_span_low, trim_span_high | -8 %, +8 % | -8.65 %, +9.75 % | -8.62 %, +9.70 % | -8.71 %, +9.82 % | CI run |
+| unburned_code (own row) | at most -8 % | -8.65 % | -8.62 % | -8.71 % | CI run |
 | ls_delay (into 2 pF) | at most 20 ns | 3.70 ns | 5.59 ns | 3.25 ns | CI run |
-| comp_headroom (VIN 1.08 V) | at least 0 mV | 117 mV | 95 mV | 117 mV | CI run |
-| hv_rating | at most 3.3 V | 3.08 V | 3.14 V | 3.15 V | CI run |
-| lv_rating (own row) | at most 1.65 V | 1.47 V | 1.29 V | 1.53 V | CI run |
-| cmim_rating | at most 15 V | 3.08 V | 3.07 V | 3.06 V | CI run |
-| model_efficiency (model against transistors, 20 uA) | at most 15 % | 6.6 % | 12.1 % | 2.5 % | CI run |
-| model: efficiency at 20 uA, model / transistors | | 28.5 / 30.5 % | 32.8 / 37.3 % | 24.4 / 23.8 % | CI run (model bench) |
+| comp_headroom (VIN 1.08 V) | at least 0 mV | 150 mV | 163 mV | 97 mV | CI run |
+| comp_hysteresis_low, _high (own rows, at VOUT, codes 0, 16, 31) | 10 to 25 mV | 14.4 to 17.2 mV | 11.9 to 14.2 mV | 17.8 to 21.3 mV | CI run |
+| comp_hysteresis_low_mismatch, _high_mismatch (own rows, 8 samples) | 10 to 25 mV | 12.8 to 19.5 mV | | | CI run |
+| comp_delay (own row, 2 mV beyond a threshold) | at most 30 ns | 15.5 ns | 24.5 ns | 12.0 ns | CI run |
+| comp_test_memory (own row, test-mode thresholds apart) | at most 1 mV | 0.003 mV | 0.003 mV | 0.000 mV | CI run |
+| hv_rating | at most 3.3 V | 3.06 V | 3.14 V | 3.15 V | CI run |
+| lv_rating (own row) | at most 1.65 V | 1.47 V | 1.32 V | 1.53 V | CI run |
+| cmim_rating | at most 15 V | 3.06 V | 3.07 V | 3.03 V | CI run |
+| model_efficiency (model against transistors, 20 uA) | at most 15 % | 2.5 % | 14.1 % | 7.1 % | CI run |
+| model: efficiency at 20 uA, model / transistors | | 28.3 / 29.0 % | 32.6 / 37.9 % | 24.0 / 22.4 % | CI run (model bench) |
 | model: RPMP, VMAX | | 41.8 kOhm, 5.38 V | 41.2 kOhm, 4.99 V | 46.1 kOhm, 5.86 V | CI run (model bench) |
 | model: alpha T, alpha B | | 0.186, 0.011 | 0.184, 0.010 | 0.197, 0.013 | CI run (model bench) |
-| model: comparator noise at VOUT, rms (estimate) | | 2.4 mV | 2.2 mV | 2.7 mV | CI run (model bench) |
-| trim_logic_bench, trim_logic_reset | 0, 0 | 0 failures, 0 unknown outputs | | | CI run |
+| model: comparator noise at VOUT, rms (estimate) | | 1.25 mV | 1.24 mV | 1.25 mV | CI run (model bench) |
+| trim_logic_bench, trim_logic_reset | 0, 0 | 0 failures (top_code_misses 0), 0 unknown outputs | | | CI run |
 | trim_flow_violations, _setup, _hold | 0, at least 0 ns | 0, 29.4 ns, 0.12 ns | | | CI run |
 | latchup_tie_distance, wide_metal_spacing (own rows) | 20 um, 0 | 0 um (no N+ outside a well), 0 | | | CI run |
 
-The mismatch samples' trimmed means were 3.010, 2.993, 2.991, 2.958, 2.970, 2.972, 3.006 and
-2.974 V at codes 13, 19, 14, 16, 16, 12, 16 and 19, and their untrimmed errors -2.9 % to +1.8 %.
-No regulation of the CI run stopped (regulation_retries 0 in all eleven). The trimmed limit cycle
-took 0.28 to 0.70 us at the corners and 0.29 to 1.66 us in the samples. The trim bench also
-prints the trimmed cycle's peak to peak (trimmed_ripple_mv, no row; added after the CI run and
-in `signoff sim signoff/adaptrail.toml trim` of 2026-12-25 05:56 and in the second CI run, whose
-other figures matched the first CI run's to the last digit): 49.7, 52.2 and 30.5 mV at typical,
-slow and fast, and 25.5, 25.2, 98.6, 95.3, 98.9, 76.9, 25.0 and 139.0 mV over samples 1 to 8. The
-ripple row (top_reg, code 16, 35 to 58 mV) is held at the three corners only; over mismatch the
-comparator's hysteresis spreads (about 19 mV at its input in sample 8), and one sample in eight
-exceeds 120 mV (notes on sample 8's long cycle, review row HY1). The
-datasheet's plots and their figures are in doc/plots.md (`make plots`).
+The trimmed means lie -0.12 %, +0.42 % and -0.77 % from 3.00 V at typical, slow and fast (2.996,
+3.013 and 2.977 V), and +0.11, -0.28, -0.13, -0.12, -0.29, -0.29, +0.27 and -0.12 % over mismatch
+samples 1 to 8 (3.003, 2.992, 2.996, 2.997, 2.991, 2.991, 3.008 and 2.996 V at codes 22, 13, 21,
+19, 14, 19, 17 and 21), all within +-1 %. Their untrimmed errors at code 16 were -3.8 % to +1.2 %.
+The search runs at 27 C and 1.20 V, so the corners' trimmed means also carry the threshold's drift
+with temperature and supply. Each deck of the trim bench is first run for 1 ns; in seven of the
+eleven runs one or two of its three decks showed trouble finding its operating point and woke
+from VIN = 0 instead (the bench's wakes figure; notes on the trim bench's CPU). One regulation
+(sample 4) stopped and ran again at 0.07 ns.
+
+The trimmed cycle's peak to peak was 46.2, 38.4 and 30.8 mV at typical, slow and fast, and 24.9
+to 46.5 mV over samples 2 to 8 (cycles of 0.21 to 0.49 us). In sample 1 the window closed 32 ns
+after it opened, with 3.6 mV peak to peak: cmp fell 18 ns into a burst and rose again 15 ns later,
+while the tap had moved 0.3 mV, and fell (its hysteresis is 3 mV at the input). That is a chatter
+of the comparator at the start of a burst, not a limit cycle, so ripple_mismatch's figure for
+sample 1 says nothing of its ripple. The chatter is open (signoff/pending comp_burst_chatter;
+review row HY2; notes on the chatter at a burst's start). The datasheet's plots and their figures are in doc/plots.md (`make plots`);
+they were made before the comparator changed and were not made again.
 
 The crossings (slow hot, fast cold and fast hot at 1.08 V, passives against transistors) are in
-doc/crossings.md: every block's shortest bench met its rows there.
+doc/crossings.md: every block's shortest bench met its rows there, and the comparator's and the
+divider's benches ran again at every crossing with the new comparator.
 
 ## Running it
 
@@ -145,82 +156,61 @@ pump capacitor at a quarter of its area in the cell and the layout, which moves 
 
 ## Bench and CI times
 
-Every whole-circuit transient with the pump running uses a 0.1 ns largest step (notes on the
-simulation stops). The trim search, with the pump and its doubler stopped, uses 0.5 ns and a train
-of breakpoints at 50 ps over its wake; each trim regulation pauses at the edges of cmp and ends
-with its second window's cycle (3.7 to 7.6 us simulated instead of a fixed 8.7 us). The sign-off
-simulations use the KLU solver (`[spice] options` of signoff/adaptrail.toml): on the trim deck at
-typical it took 398 CPU s for the search against 454 s with Sparse, and 91 s against 109 s for the
-first 1.2 us of the regulation, with the same figures; the model bench's .noise decks select Sparse
-themselves (kit notes).
+CI's budget is its CPU: at most 14,400 CPU s in all, so that a 2-core machine finishes inside CI's
+120 minutes, and at most 30 minutes of wall time on 8 cores. .ci/run prints both: the CI run took
+2259 s (37.7 minutes) and 15,436 CPU s (user and system of every process it started), so both
+are missed, by 7 % and 26 %. The sign-off as landed before spent about 27,400 CPU s (notes on CI's
+CPU budget, with the three rounds of cuts and what was dropped).
 
-The whole-rail benches end as soon as their figures are known. top_reg, eff and the model bench's
-rail run pause at the last cmp rise of their window (stop when, guarded resumes) instead of running
-on to a fixed 5 us; a window still open at that bound prints no figure. The startup bench ends
-once VOUT has stayed within its 2 % band over two whole limit cycles whose means agree within
-0.5 %, the second of which gives the final value; a rail that never gets there prints nothing. The
-shutdown bench takes a 0.2 ns largest step: its figure is a leakage averaged 7 us after the
-shutdown. The pump bench (signoff/ar_pump.toml) ran on Sparse; it now uses KLU. CPU of one run at
-typical (`/usr/bin/time`, 3 runs side by side on a shared 8-core machine, 2026-12-25), with the
-figures before and after:
+Every whole-rail transient with the pump running uses a 0.1 ns largest step (notes on the
+simulation stops), so its CPU follows its simulated time, about 100 CPU s per microsecond. The
+benches therefore end as soon as their figures are known: top_reg, eff and the model bench's rail
+run pause at the last cmp rise of their window (stop when, guarded resumes); the startup bench
+ends once VOUT has stayed in its 2 % band over two whole limit cycles whose means agree within
+0.5 %; the stress bench ends 0.5 us after its second wake, since every figure's maximum lies
+before that. The trim bench starts each deck from its operating point, runs the search at a 2 ns
+largest step (the pump is stopped in test mode) and the two regulations side by side (notes on the
+trim bench's CPU). The shutdown bench takes a 0.2 ns step, since its figure is a leakage averaged
+7 us after the shutdown. The sign-off simulations use KLU; the trim regulations and the model
+bench's .noise decks select Sparse.
 
-| bench | simulated | CPU s before, after | figures before, after |
-|---|---|---|---|
-| top_reg | 5 us, now 4.11 us | 439, 381 | 3.0143 V, 58.16 mV, 96.52 uA; the same |
-| eff | 5 us, now 3.84 us | 458, 343 | 29.392 %; the same |
-| model | 2.6 + 5 us, now 2.6 + 3.84 us | 627, 453 | every figure the same |
-| startup (VIN 1.08 V) | 10 us, now 7.49 us (8.83 at slow, 6.90 at fast) | 1011, 792 (862 slow, 699 fast) | 4.836 us, the same; slow 5.20, 5.188 us; fast 4.88, 4.883 us (before: CI run) |
-| shutdown | 13 us, 0.1 ns step, now 0.2 ns | 1053, 576 | 22.26 nA, 22.36 nA; fast 67.8 nA (CI run), 67.89 nA (592 s) |
-| pump (signoff/ar_pump.toml) | 3.5 us | 456, 190 | 56.829 uA, 0.17 nA; the same; slow 48.614 uA, 0.46 nA (184 s) |
-| stress | 12 us | 1116 | 3.0819 V, 3.0819 V, 1.4718 V |
+CPU of one run (`/usr/bin/time` on bench runs of 2026-12-25 at one corner, several runs side by
+side on the 8-core machine), the runs that CI makes of each, and the wall time of each run in the
+CI run (both configurations side by side, up to 16 runs on 8 cores; from each run folder's first
+to last file):
 
-A second round (bench runs of 2026-12-25, same machine, 3 runs side by side; before: the first
-round's runs, the stress bench's rerun at each corner). The stress bench ends 0.5 us after its
-second wake: its table of each device's largest voltage now gives the time of it, and at every
-corner every figure's maximum lies before 8.01 us and every device's above 1.38 V before 10.3 us,
-so the cut span holds none. The startup bench wakes at 0.3 us instead of 1 us. The pump bench
-averages its reverse current from 2.5 to 3 us instead of 3 to 3.5 us, where the last burst's tail
-still adds to it; its pump current's window is unchanged.
-
-| bench | corner | simulated | CPU s before, after | figures before, after |
+| bench | runs in CI | simulated | CPU s a run | wall in the CI run |
 |---|---|---|---|---|
-| stress | fast | 12 us, now 10.5 us | 1082, 866 | 3.1505, 3.0584, 1.5334 V; the same, and every device's maximum |
-| stress | typical, slow | 12 us, now 10.5 us | 1125, 1201 (not rerun) | 3.0819, 3.0819, 1.4718 V; 3.1434, 3.0696, 1.2872 V; maxima before 7.4 us |
-| startup (VIN 1.08 V) | typical | 7.49 us, now 6.91 us | 792, 656 | 4.836, 4.840 us |
-| startup | slow | 8.83 us, now 7.95 us | 862, 748 | 5.188, 5.239 us |
-| startup | fast | 6.90 us, now 6.17 us | 699, 562 | 4.883, 4.884 us |
-| pump | typical | 3.5 us, now 3 us | 190, 131 | 56.829 uA, 0.17 nA; 56.829 uA, 0.74 nA |
-| pump | slow | 3.5 us, now 3 us | 184, 145 | 48.614 uA, 0.46 nA; 48.614 uA, 4.8 nA |
+| trim (search, two regulations side by side) | 11 | 10.2 us + 2 x 0.9 to 1.6 us; 10.6 us + 2 x 2.1 to 2.7 us where a deck wakes | 347 (typical, no deck woken), 421 (fast, one woken), 567 to 790 (woken searches) | 294 to 702 s |
+| stress | 3 | 10.5 us | 745 (fast) | 777 to 886 s |
+| startup | 3 | 6.2 to 8.0 us | 656, 748, 562 (typical, slow, fast) | 514 to 653 s |
+| top_reg | 3 | 4.1 us | 381 (typical, earlier comparator) | 563 to 629 s |
+| model | 3 | 2.6 us + 3.8 us, .noise and sweeps | 482 (typical), 418 (fast) | 405 to 448 s |
+| eff | 3 | 3.8 us | 343 (typical, earlier comparator) | 258 to 303 s |
+| shutdown | 1 | 13 us at 0.2 ns | 592 (fast, earlier comparator) | 437 s |
+| pump (signoff/ar_pump.toml) | 9 (3 corners, 2 faults at each) | 3 us | 131, 145 (typical, slow) | |
+| comp (two decks a corner: its VIN and 1.08 V) | 3 + 8 samples | | 95 to 100 a corner, about 45 a sample | 38 to 86 s a deck |
+| divider, lvlshift | 3 each | | 76 (divider, typical) | 79 to 144 s |
+| unburned, rules, trim_rtl, trim_reset, trim_flow | | | | 0 to 72 s |
 
-With the planted pump faults on the 3 us deck the pump current is 0.037 uA (boost phases swapped,
-fast), 35.55 uA (fast) and 27.12 uA (slow) with the second capacitor at a quarter: the row fails.
-
-Tried and dropped: a head start closer to the limit cycle (notes on the higher head start), a
-0.5 ns step with trains of breakpoints over the spans that switch (notes on the train's cost), and
-the stress sequence moved 0.7 us earlier (notes on the stress bench's earlier wake).
-
-Wall time of each run in the CI run (8 cores, both configurations side by side, so runs share the
-machine; from each run folder's first to last file):
-
-| bench | simulated | wall | bench | simulated | wall |
-|---|---|---|---|---|---|
-| trim (search, regulation) | 10.2 us + 3.7 to 7.6 us | 819 to 1204 s a run, eleven runs | stress | 12 us | 908 to 1037 s |
-| top_reg | 5 us | 484 to 552 s | startup | 10 us | 782 to 894 s |
-| eff | 5 us | 374 to 414 s | shutdown | 13 us | 864 s |
-| model | 2.6 + 5 us | 503 to 548 s | divider, lvlshift | | 129 to 147 s |
-| comp, unburned, rules, trim_rtl, trim_reset | | 0 to 20 s | trim_flow | | 86 s |
-
-The CI run took 3268 s (54 minutes), the second 3161 s: signoff/ar_pump.toml passed in about 26
-minutes beside signoff/adaptrail.toml, whose spec check took 3241 s. The sign-off starts the benches in the
-order of the specification's rows, so the stress bench (row hv_rating) started 36 minutes in and
-ended the run. CI stays within its 60 minutes; its 30-minute aim is not met.
+signoff/ar_pump.toml passed in about 11 minutes beside signoff/adaptrail.toml, whose spec check
+took 2208 s. The sign-off starts the runs in the order of the specification's rows, so the stress
+bench (row hv_rating) starts late and ends the run.
 
 ## Open items
 
 signoff/pending lists every row that is not met (none in the CI run) and the figures that stay
-listed: the switch gate drive, which meets the pump current row but not the plan's VSG figure
-(notes/pump-gate-drive.md), and the trim's top-code window, a listed miss of the logic's bench.
-Also open, with no row of the specification behind them: the comparator's hysteresis spreads with
-mismatch (review row HY1), the shutdown current stretch (67.8 nA against 20 nA, notes on the
-shutdown leak), and CI's 30-minute aim. doc/design_review.rst follows every review finding with
-the bench, row or test that covers it; notes/ keeps each design failure with its cause and fix.
+listed:
+- ci_cpu: CI took 15,436 CPU s against 14,400 and 37.7 minutes against 30 (notes on CI's CPU
+  budget).
+- comp_burst_chatter: in trim sample 1 cmp falls about 20 ns after each rise, at the start of a
+  burst, while the tap falls, and rises again about 10 ns later (notes on the chatter at a burst's
+  start; review row HY2). Every row holds, but ripple_mismatch's figure for that sample is no
+  limit cycle.
+- pump_gate_drive: the switch gate drive meets the pump current row but not the plan's VSG figure
+  (notes/pump-gate-drive.md).
+
+Also open, with no row of the specification behind them: the shutdown current stretch (68.1 nA
+against 20 nA, notes on the shutdown leak), and the datasheet's plots, which were made with the
+earlier comparator. doc/design_review.rst follows every review finding with the bench, row or test
+that covers it; notes/ keeps each design failure with its cause and fix.

@@ -1,0 +1,43 @@
+# CI's CPU over its budget
+
+## Failure
+
+CI must fit 14,400 CPU s in all (so that a 2-core machine lands a change inside CI's 120 minutes),
+and wall at most 30 minutes on 8 cores. The sign-off as landed spent about 27,400 CPU s: one run
+of each bench at typical, times the runs that CI makes (`/usr/bin/time`, 2026-12-25), with the
+trim bench's eleven runs at about 10,300 s, the stress bench's three at 3,350 s, the start-up
+bench's three at 3,040 s and the pump bench's nine (three corners, and the two planted faults at
+each) at 4,100 s.
+
+## Cause
+
+Every whole-rail transient needs the 0.1 ns largest step (notes on the simulation stops), so its
+CPU follows its simulated time, about 100 CPU s per simulated microsecond; loading the kit's PSP
+devices takes about 85 % of it. The benches simulated well past the point where their figures were
+known, and the trim bench woke the rail twice a run.
+
+## Attempts
+
+1. The trim bench (notes on the trim bench's CPU): each deck from its operating point, the search at
+   a 2 ns largest step, the two regulations side by side and each only one cycle past its start.
+   About 350 to 440 CPU s a run where no deck wakes, against 934 s.
+2. The whole-rail benches end at their window's last cmp edge (top_reg 439 to 381 s, eff 458 to
+   343 s, the model bench 627 to 453 s), start-up once VOUT has stayed in its band over two whole
+   cycles (1011 to 792 s), the shutdown bench at a 0.2 ns step (1053 to 576 s), the pump bench on
+   KLU (456 to 190 s). Dropped: a head start nearer the limit cycle (the rail overshot to 3.20 V),
+   breakpoint trains (more points than the 0.1 ns step).
+3. The stress bench ends 0.5 us after its second wake (1082 to 866 s at fast), the start-up bench
+   wakes at 0.3 us (792 to 656 s at typical), the pump bench ends at 3 us (190 to 131 s). Dropped:
+   the stress sequence 0.7 us earlier, which moved hv at fast by 20 mV.
+
+## Result
+
+The CI run of 2026-12-25 14:04 (clean clone, 8 cores, both configurations side by side) took
+15,436 CPU s and 2259 s of wall time: 7 % over the CPU budget and 26 % over the wall time. Both
+stay listed in signoff/pending (ci_cpu). What is left is mostly simulated time that the figures
+need: eleven trim runs (each a 10 us search and two regulations, seven of them with a deck woken
+from VIN = 0 since its operating point was not found cleanly), three stress sequences of 10.5 us
+and three start-ups of 6 to 8 us, each at about 100 CPU s per microsecond. A faster comparator of
+the operating point (fewer trim decks woken) and a shorter trim search (fewer settling cycles per
+decision, which the logic's bench would have to show) are the next levers.
+
