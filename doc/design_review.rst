@@ -6,8 +6,11 @@ first cut (R2-1 to R2-3), and a third time once the first cut had been measured 
 plan of the corners, layout and model work; RV1 to RV5 for the first cut as measured). The repair
 of the pump's gate drive changed the architecture, so it was reviewed on its own before it was
 built (GD1 to GD4), by a reviewer given only the specification, the plan and the repair. The
-table keeps each failing case that held, its severity, the fix or the reason for none, and the
-bench, row or test that covers it. Figures are from the runs named in the README's results.
+landed design was reviewed once more as measured (RV6 to RV8), and the second revision of the plan
+(a second rail level, soft-start and hysteresis by a ratio) before it was built (Q1 to Q5; Q1 and
+Q5 belong to the second level and soft-start, which are not built yet). The table keeps each
+failing case that held, its severity, the fix or the reason for none, and the bench, row or test
+that covers it. Figures are from the runs named in the README's results.
 
 .. list-table::
    :header-rows: 1
@@ -99,15 +102,15 @@ bench, row or test that covers it. Figures are from the runs named in the README
        shutdown bench settles in microseconds and runs 13 us; the stress bench runs 12 us with
        its second wake 2 us after shutdown; the trim search ends each preset once cmp reads run
        and stops at done (about 9 us instead of 21.7 us). The search too needs the 0.1 ns step
-       (at 5 ns to 0.5 ns it stopped at the wake). CI still runs past 60 minutes: open.
+       (at 5 ns to 0.5 ns it stopped at the wake). The CPU budget is followed in RV6 and Q3.
      - CI time printed by .ci/run and recorded in the README
    * - P2
      - The trim logic's bench could never pass against a "rounded" expectation: the RTL
        truncates, and a part that needs code 30 is trimmed to 31.
      - medium
      - The datasheet says that the search truncates, and the logic's bench checks the truncated
-       code. The top-code window is kept as a listed miss (11 of 416 cases of the bench, pending
-       trim_top_codes); removing it needs the comparator's run state forced in test mode.
+       code. The top-code window (11 of 416 cases) is closed by the memory-free comparator in
+       test mode (RV7).
      - row trim_logic_bench (trim_rtl bench, top_code_misses printed)
    * - P3
      - A 2 VIN boost swing on the 1.0 pF boost caps breaks the hv rating at a wake at fast
@@ -217,14 +220,55 @@ bench, row or test that covers it. Figures are from the runs named in the README
    * - HY1
      - Found by the trim bench: in the whole rail's mismatch sample 8 the comparator switched at
        tap voltages 19 mV apart (1.1 mV at typical without mismatch), so its limit cycle took
-       1.66 us at 10 uA with 139 mV peak to peak. The hysteresis is a ratio of currents in small
-       load devices (0.3 and 0.345 um by 0.15 um), whose mismatch exceeds that ratio. With the
-       trim's truncation and the noise, such a part can reach about -2.5 % after trim
-       (datasheet, residual error), beyond the vout_trimmed rows' +-2 %.
+       1.66 us at 10 uA with 139 mV peak to peak. The hysteresis was a ratio of currents in small
+       cross-coupled load devices, whose mismatch exceeded that ratio.
      - high
-     - None yet: the trimmed mean of that sample is 2.974 V, within the row; the ripple row is
-       held at the three corners (35 to 59 mV), not over mismatch, where this sample would miss
-       its 120 mV. A hysteresis set by a ratio of bias currents, or matched load devices, is the
-       repair (notes on the hysteresis spread and on sample 8's long cycle).
-     - vout_trimmed_mismatch (trim bench); the trim bench's trimmed_ripple_mv, no row: 25 to
-       139 mV over the eight samples, three of them near 100 mV
+     - Closed. The cross-coupled loads are gone: a current of four bias units in series (1/20 of
+       the five-unit tail) sinks from one diode load while cmp is high or test is high, with the
+       input pair (8 um / 0.4 um) in weak inversion, so h = 2 (1/20) n U_T at the input
+       (notes on the hysteresis spread). Hysteresis at VOUT HY1_FIGURES.
+     - own rows comp_hysteresis_low, comp_hysteresis_high and their mismatch rows (comp bench at
+       every corner and in 8 samples); own row ripple_mismatch (trim bench, 8 samples)
+   * - RV6
+     - CI's CPU: a .ci/run took 7,034 s on the review machine, and the README's run times add
+       up to about 22,700 CPU s in signoff/adaptrail.toml alone, so a 2-core machine would need
+       about three hours.
+     - high
+     - RV6_FIX
+     - .ci/run prints its wall time and summed CPU; the README's table of each bench's CPU
+   * - RV7
+     - 11 of 416 cases of the logic bench were trimmed one code high, since code 31 could not
+       set the run state where VOUT lay within the hysteresis below its threshold.
+     - medium
+     - Closed: the comparator keeps no memory while test = 1 (its hysteresis current held in the
+       run-state position), the logic bench's comparator model follows it, and the preset three
+       codes above each trial stays: failures 0, top_code_misses 0 of 416 cases.
+     - row trim_logic_bench (trim_rtl); own row comp_test_memory (comp bench)
+   * - RV8
+     - tests/test_trim_rtl.py applied the planted logic fault and asserted that the bench then
+       failed, which repeats the sign-off's own faults check.
+     - medium
+     - That test is gone; the tests of the bench's own behaviour stay.
+     - tests/test_trim_rtl.py
+   * - Q2
+     - Without the run-state preset the search keeps bits that it should drop: a step from code
+       16 to 24 leaves 1.43 mV at the tap at the decision.
+     - medium
+     - The preset three codes above each trial stays; the memory-free comparator in test mode
+       closes the top-code window alone.
+     - row trim_logic_bench: failures 0, top_code_misses 0
+   * - Q3
+     - The CI budget was already missed, and the second plan adds about half again.
+     - high
+     - Q3_FIX
+     - .ci/run's printed wall and CPU; the README's table of each bench's CPU
+   * - Q4
+     - The hysteresis budget is missed by its own formula: h follows the code (-8.7 % to
+       +9.7 % at VOUT), the absolute temperature (about +-17 %) and, with the pair near an
+       inversion coefficient of 2, the bias spread.
+     - high
+     - The pair in weak inversion (w/l 20) with i_h a fixed share of the tail from the same
+       bias units; the delay at 2 mV overdrive Q4_DELAY. The largest hysteresis (fast, code 31)
+       lies in the ripple figures, which the corners' ripple row and ripple_mismatch hold.
+     - comp bench: hysteresis at codes 0, 16 and 31 at every corner and in 8 samples, own row
+       comp_delay; crossings study (doc/crossings.md)

@@ -3,9 +3,10 @@
 adaptrail regulates a 3.0 V gate-drive rail from the 1.2 V core supply of IHP SG13G2. A four-stage
 Dickson pump with gate-boosted sg13_hv PMOS transfer switches runs in bursts of whole 20 MHz clock
 cycles, gated by a hysteretic comparator that watches a trimmed rhigh divider against the 0.6 V
-reference. One level shifter drives a 2 pF electrode-switch gate from the rail. The production
-trim uses the regulation comparator itself, so the comparator's offset and the divider's error are
-trimmed out together.
+reference. The comparator's hysteresis is a switched current, a twentieth of its tail current,
+so it is set by a ratio of matched bias units and the absolute temperature. One level shifter
+drives a 2 pF electrode-switch gate from the rail. The production trim uses the regulation
+comparator itself, so the comparator's offset and the divider's error are trimmed out together.
 
 The boost phases swing a doubled supply (about 2 VIN) made inside the clock driver. The pump core
 is drawn and its figures come from its extracted netlist (capacitance only); the other blocks are
@@ -18,7 +19,7 @@ signoff/adaptrail.limits.toml.
 |---|---|---|---|
 | vin, vss | supply | 1.08 to 1.32 V | core supply; the rail runs from it alone |
 | en | in | VIN | 1: run; 0: shutdown (clocks stopped, switches off, comparator off, VOUT discharged) |
-| test | in | VIN | 1: trim mode (pump gated off, clock running, divider code from sar0..sar4) |
+| test | in | VIN | 1: trim mode (pump gated off, clock running, divider code from sar0..sar4, comparator without hysteresis, tap 0.53 % above its regulation ratio) |
 | ck, ckb | in | VIN | 20 MHz two-phase clock |
 | vref | in | 0.6 V | reference |
 | in | in | 1.2 V logic | level-shifter input |
@@ -34,7 +35,7 @@ signoff/adaptrail.limits.toml.
 |---|---|---|---|
 | shutdown | 0 | x | clocks rest with p1 = p2 = 0 and b1n = b2n = 1, switches off, comparator bias cut, VOUT discharged to 0 |
 | regulation | 1 | 0 | the pump runs whole clock cycles while cmp = 1 and stops between the comparator's thresholds |
-| trim | 1 | 1 | the pump is gated off, the divider takes sar0..sar4, cmp goes to the trim logic |
+| trim | 1 | 1 | the pump is gated off, the divider takes sar0..sar4, the comparator holds its hysteresis current in the run-state position (one threshold, no memory), cmp goes to the trim logic |
 
 VIN ramps with en low: the switches stay off and VOUT stays at 0. A wake needs only VIN, the clock
 and vref; the 1.2 V logic domain may stay off.
@@ -45,42 +46,45 @@ Min and max are the lowest and highest figure over the three sign-off corners (t
 slow_1p08V_m20C: ss, 1.08 V, -20 C; fast_1p32V_85C: ff, 1.32 V, 85 C), typ is the typical corner's;
 a row that the specification names at one corner has that figure alone. Source: "rail" is the whole
 circuit at transistor level with the pump core extracted and the other blocks schematic; "schematic"
-is a block bench; "model" is the Python model. Runs: CI is the .ci/run of 2026-12-25 04:32 on a
-clean clone of commit 4f42bb4 (both configurations SIGNOFF PASS); the comparator's bench runs at
-VIN 1.08 V; trim 05:56 is `signoff sim signoff/adaptrail.toml trim` of 2026-12-25 05:56 on the
-final trim bench; comp samples are the eight mismatch samples of the comparator's bench recorded in the
-notes on the hysteresis spread.
+is a block bench; "model" is the Python model. Run: CI is the .ci/run of 2026-12-25 14:04 on a
+clean clone of commit ec9536d (both configurations SIGNOFF PASS).
 
 | parameter | conditions | min | typ | max | unit | limit | source | run |
 |---|---|---|---|---|---|---|---|---|
-| VOUT, code 16 | 10 uA, mean over whole limit cycles | 3.001 | 3.014 | 3.023 | V | 2.76 to 3.24 | rail | CI |
-| VOUT after trim | 10 uA, one whole limit cycle, found code | 2.985 | 3.006 | 3.012 | V | 2.94 to 3.06 | rail | CI |
-| VOUT after trim, 8 mismatch samples | typical, 10 uA | 2.958 | | 3.010 | V | 2.94 to 3.06 | rail | CI |
-| untrimmed error at code 16 | 10 uA, offset included | -0.01 | +0.45 | +0.53 | % | reported | rail | CI |
-| untrimmed error, 8 mismatch samples | typical, 10 uA | -2.91 | | +1.77 | % | reported | rail | CI |
-| ripple, peak to peak | 10 uA, driver static | 35.4 | 58.2 | 58.2 | mV | at most 120 | rail | CI |
-| ripple after trim, 8 mismatch samples | typical, 10 uA, found code | 25.0 | | 139.0 | mV | (row held at the corners only) | rail | trim 05:56 |
-| supply current | 10 uA | | 96.5 | | uA | at most 200 | rail | CI |
-| efficiency | 20 uA | 23.4 | 29.4 | 37.3 | % | at least 18 (25 at typical, stretch) | rail | CI |
-| efficiency, model | 20 uA | 24.4 | 28.5 | 32.8 | % | within 15 % of the rail | model | CI |
-| start-up, en to VOUT within 2 % | 10 uA, VIN 1.08 V | 4.84 | 4.84 | 5.20 | us | at most 10 | rail | CI |
-| shutdown current | fast_1p32V_85C, trim logic unpowered | | | 67.8 | nA | at most 100 (20, stretch: missed) | rail | CI |
+| VOUT, code 16 | 10 uA, mean over whole limit cycles | 2.968 | 2.985 | 3.009 | V | 2.76 to 3.24 | rail | CI |
+| VOUT after trim | 10 uA, one whole limit cycle, found code | 2.977 | 2.996 | 3.013 | V | 2.94 to 3.06 | rail | CI |
+| VOUT after trim, 8 mismatch samples | typical, 10 uA | 2.991 | | 3.008 | V | 2.94 to 3.06 | rail | CI |
+| untrimmed error at code 16 | 10 uA, offset included | -1.56 | -0.70 | +0.05 | % | reported | rail | CI |
+| untrimmed error, 8 mismatch samples | typical, 10 uA | -3.77 | | +1.25 | % | reported | rail | CI |
+| ripple, peak to peak | 10 uA, driver static, code 16 | 49.7 | 49.7 | 57.1 | mV | at most 120 | rail | CI |
+| ripple after trim, 8 mismatch samples | typical, 10 uA, found code | 24.9 | | 46.5 | mV | at most 120 (own row) | rail | CI, samples 2 to 8 (sample 1: no limit cycle, see below) |
+| supply current | 10 uA | | 100.7 | | uA | at most 200 | rail | CI |
+| efficiency | 20 uA | 21.8 | 28.4 | 37.9 | % | at least 18 (25 at typical, stretch) | rail | CI |
+| efficiency, model | 20 uA | 24.0 | 28.3 | 32.6 | % | within 15 % of the rail | model | CI |
+| start-up, en to VOUT within 2 % | 10 uA, VIN 1.08 V | 4.79 | 4.80 | 5.19 | us | at most 10 | rail | CI |
+| shutdown current | fast_1p32V_85C, trim logic unpowered | | | 68.1 | nA | at most 100 (20, stretch: missed) | rail | CI |
 | pump current into 3.0 V | VOUT held, clock running | 48.6 | 56.8 | 61.9 | uA | at least 35 (own row) | extracted core, schematic driver | CI |
-| reverse current | shutdown, VOUT held at 3.0 V | 0.17 | 0.17 | 0.46 | nA | at most 100 (own row) | extracted core | CI |
-| trim span, code 0 | VOUT forced | -8.71 | -8.66 | -8.61 | % | at most -8 | schematic | CI |
+| reverse current | burst gap, VOUT held at 3.0 V | 0.04 | 0.74 | 4.8 | nA | at most 100 (own row) | extracted core | CI |
+| trim span, code 0 | VOUT forced | -8.71 | -8.65 | -8.62 | % | at most -8 | schematic | CI |
 | trim span, code 31 | VOUT forced | 9.70 | 9.75 | 9.82 | % | at least +8 | schematic | CI |
 | trim step, of the divider ratio | each code | 0.58 | | 0.60 | % | | schematic | CI |
-| unburned pins (code 0) | | -8.71 | -8.66 | -8.62 | % | at most -8 (own row) | schematic | CI |
+| test-mode tap offset | test = 1, codes 5 and 26 | 0.49 | 0.53 | 0.57 | % | | schematic | divider bench, typical |
+| unburned pins (code 0) | | -8.71 | -8.65 | -8.62 | % | at most -8 (own row) | schematic | CI |
 | level-shifter delay | 1.2 V logic to drv, 2 pF, worst edge | 3.25 | 3.70 | 5.59 | ns | at most 20 | schematic | CI |
-| comparator headroom | 0.6 V common mode, VIN 1.08 V | 95 | 117 | 117 | mV | at least 0 | schematic | CI |
-| comparator hysteresis, at the input | VIN 1.08 V | 0.16 | 1.08 | 3.20 | mV | | schematic | CI |
-| comparator hysteresis, 8 mismatch samples | typical, VIN 1.20 V | 0.2 | | 6.9 | mV | | schematic | comp samples |
-| sg13_hv, largest terminal voltage | start-up, shutdown, second wake | 3.08 | 3.08 | 3.15 | V | at most 3.3 | rail | CI |
-| sg13_lv, largest terminal voltage | as above | 1.29 | 1.47 | 1.53 | V | at most 1.65 (own row) | rail | CI |
-| cap_cmim, largest voltage | as above | 3.06 | 3.08 | 3.08 | V | at most 15 | rail | CI |
+| comparator headroom | 0.6 V common mode, VIN 1.08 V | 97 | 150 | 163 | mV | at least 0 | schematic | CI |
+| comparator hysteresis at VOUT | codes 0, 16 and 31 | 11.9 | 14.4 to 17.2 | 21.3 | mV | 10 to 25 (own rows) | schematic, with the divider | CI |
+| comparator hysteresis at VOUT, 8 mismatch samples | typical, codes 0, 16 and 31 | 12.8 | | 19.5 | mV | 10 to 25 (own rows) | schematic, with the divider | CI |
+| comparator delay | 2 mV beyond either threshold | 12.0 | 15.5 | 24.5 | ns | at most 30 (own row) | schematic | CI |
+| comparator thresholds apart in test mode | code 16, at VOUT | 0.000 | 0.003 | 0.003 | mV | at most 1 (own row) | schematic, with the divider | CI |
+| sg13_hv, largest terminal voltage | start-up, shutdown, second wake | 3.06 | 3.06 | 3.15 | V | at most 3.3 | rail | CI |
+| sg13_lv, largest terminal voltage | as above | 1.32 | 1.47 | 1.53 | V | at most 1.65 (own row) | rail | CI |
+| cap_cmim, largest voltage | as above | 3.03 | 3.06 | 3.07 | V | at most 15 | rail | CI |
 
-The hysteresis at VOUT is five
-times the figure at the input (the divider's ratio).
+The comparator's hysteresis at VOUT is the figure at its input times the divider's ratio (4.57 at
+code 0, 5.00 at code 16, 5.49 at code 31); at the input it is about 3.2 mV at typical. It follows
+the absolute temperature, so it is smallest at slow and cold and largest at fast and hot. The
+largest, 21.3 mV at code 31 at fast, lies 1.9 mV above the code 16 figure that the fast corner's
+ripple (57.1 mV) includes.
 
 ## Trim
 
@@ -104,16 +108,17 @@ code. An untrimmed part therefore regulates at code 0, the lowest VOUT (own row 
    search returned it.
 6. Release VOUT, lower test, and check the regulated mean against the trimmed limit.
 
-Each trial code is preceded by a preset three codes above it, whose lower threshold lies above
-the trial's upper one, so every decision is made from the run state on the comparator's upper
-threshold, which sets the regulated mean. The preset and the trial are each held for 1 us, and
-done rises one clock cycle after the code reaches sar0..sar4. A trial bit is kept when its upper
-threshold lies at or below the forced VOUT, so the result is truncated, not rounded: the trimmed
-threshold lies up to one step below 3.00 V. The tap's residual from its three-code approach reads
-VOUT up to about 4 mV low, so a part whose threshold lies that close below 3.00 V can be trimmed one
-code low (the logic's bench counts these as near-threshold decisions). A part that needs code 30 is
-trimmed to 31 (one step high), because the comparator can't be brought into its run state at code
-31 when VOUT lies within the hysteresis of that threshold.
+While test = 1 the comparator holds its hysteresis current in the run-state position, so it trips
+at its upper threshold, the one that ends each burst, in both directions and keeps no memory. The
+divider's tap sits 0.53 % above its regulation ratio in test mode (0.49 % at code 5 to 0.57 % at
+code 26, divider bench), so the search finds the code whose regulation threshold lies up to one step
+above 3.00 V plus 0.53 %. Each trial code is preceded by a preset three codes above it, so the tap
+approaches every decision by a small step from the same side. The preset and the trial are each
+held for 1 us, and done rises one clock cycle after the code reaches sar0..sar4. A trial bit is kept
+when the comparator reads stop, so the result is truncated: the trimmed test-mode threshold lies up
+to one step below 3.00 V. The tap's residual from its three-code approach reads VOUT up to about
+4 mV low, so a part whose threshold lies that close below 3.00 V can be trimmed one code low (the
+logic's bench counts these as near-threshold decisions). Every code from 0 to 31 can be returned.
 
 ### Trim resolution and residual error
 
@@ -122,25 +127,26 @@ corner. After trim, the regulated mean differs from 3.00 V by these parts, each 
 
 | part | size | sign |
 |---|---|---|
-| truncation: the found code's upper threshold lies up to one step below 3.00 V | 0 to 0.60 % | low |
+| truncation: the found code's test-mode threshold lies up to one step below 3.00 V | 0 to 0.60 % (0.30 % on average) | low |
+| test-mode tap offset: the regulation threshold lies that much above the test-mode one | 0.49 to 0.57 % (0.53 % at typical) | high |
+| half the hysteresis: the mean lies between the thresholds | 0.20 to 0.36 % at the corners over codes 0 to 31 (11.9 to 21.3 mV, comp bench); 0.21 to 0.31 % in its eight mismatch samples (12.6 to 18.4 mV) | low |
 | tap residual of the three-code approach (near-threshold decisions, one code) | 0 to 0.60 % in those parts | low |
-| half the hysteresis: the mean lies between the thresholds (5 x the input figure) | 0.01 to 0.27 % at the corners (comp bench at VIN 1.08 V); up to 0.58 % in the mismatch samples of the comparator's bench (6.9 mV at the input); about 1.6 % in the whole rail's mismatch sample 8 (19 mV at the input) | low |
-| comparator noise, 3 sigma (model bench, estimate) | 0.22 to 0.27 % | either |
-| overshoot: the pump runs whole clock cycles after cmp falls (comparator delay 17 to 30 ns) | included in the measured means | high |
+| overshoot: the pump runs whole clock cycles after cmp falls (comparator delay 12 to 25 ns) | included in the measured means | high |
+| comparator noise, 3 sigma (model bench, estimate) | 0.12 % (1.24 to 1.25 mV rms at VOUT) | either |
+| one limit cycle against the next (each burst holds whole clock cycles) | about 0.3 % (two windows at typical, notes on the trim bench's CPU) | either |
 
-The measured trimmed means were -0.5 % to +0.4 % over the corners and -1.4 % to +0.3 % over the
-eight mismatch samples (CI run of 2026-12-25 04:32), against the specification's +-2 %. The
-budget does not hold that margin everywhere: the truncation, sample 8's hysteresis and the noise
-add to about -2.5 %, so a part with that hysteresis whose threshold lay a whole step below 3.00 V
-would miss the row (sample 8 itself, at code 19, gave -0.9 %). The hysteresis is a ratio of
-device currents in the comparator's small load devices and spreads with mismatch (notes on the
-hysteresis spread; review row HY1); in sample 8 the rail's limit cycle took 1.66 us at 10 uA with
-139 mV peak to peak, against 0.3 to 1.2 us elsewhere.
+The offset is half a step plus half the hysteresis, so the terms of the two signs cancel on
+average. The measured trimmed means lie -0.77 % to +0.42 % from 3.00 V at the corners and -0.29 %
+to +0.27 % over the eight mismatch samples (CI run), within the +-1 % that the terms above allow
+and the specification's +-2 %. The search runs at 27 C and 1.20 V, so the corners' means also
+carry the threshold's drift with temperature and supply (fast: -0.77 %).
 
 ## Plots
 
-Made by `make plots` (scripts/plots.py, study/plots.toml) on 2026-12-25, 04:10 to 04:25; each
-plot's runs and figures are in doc/plots.md. The pump core is extracted in every whole-rail run.
+Made by `make plots` (scripts/plots.py, study/plots.toml) on 2026-12-25, 04:10 to 04:25, with the
+earlier comparator (hysteresis from cross-coupled loads) and before the trim centring; they were
+not made again after the comparator changed. Each plot's runs and figures are in doc/plots.md. The
+pump core is extracted in every whole-rail run.
 
 ![Efficiency against load current at typ_1p20V_27C: whole rail (transistors) at 5, 10, 20 and 40 uA, and the behavioural model's curve](plot_efficiency.png)
 
@@ -199,16 +205,20 @@ alpha T and alpha B, and the efficiency), evaluated at the burst current I(VOUT)
 D, plus the drivers' energy per cycle and the static current. The model bench (command bench
 model) takes RPMP, VMAX and alpha T from a pump run at the same corner with VOUT held at 2.8 V and
 3.1 V, alpha B from the extracted core's plate loads, and the comparator's noise from a .noise run
-(an estimate: ngspice has no periodic noise analysis). Model bench runs of 2026-12-24, pump core
-extracted, other blocks schematic:
+(an estimate: ngspice has no periodic noise analysis). Model bench runs of the CI run of
+2026-12-25 14:04, pump core extracted, other blocks schematic:
 
 | figure | typ_1p20V_27C | slow_1p08V_m20C | fast_1p32V_85C |
 |---|---|---|---|
-| efficiency at 20 uA, model / transistors | 28.5 / 30.3 % | 32.8 / 37.3 % | 24.4 / 23.8 % |
-| relative error (row model_efficiency, at most 15 %) | 6.0 % | 12.1 % | 2.5 % |
-| RPMP, VMAX | 41.9 kOhm, 5.38 V | 41.2 kOhm, 4.99 V | 46.1 kOhm, 5.86 V |
+| efficiency at 20 uA, model / transistors | 28.3 / 29.0 % | 32.6 / 37.9 % | 24.0 / 22.4 % |
+| relative error (row model_efficiency, at most 15 %) | 2.5 % | 14.1 % | 7.1 % |
+| RPMP, VMAX | 41.8 kOhm, 5.38 V | 41.2 kOhm, 4.99 V | 46.1 kOhm, 5.86 V |
 | alpha T, alpha B | 0.186, 0.011 | 0.184, 0.010 | 0.197, 0.013 |
-| comparator noise at VOUT, rms (estimate) | 2.4 mV | 2.2 mV | 2.7 mV |
+| comparator hysteresis at VOUT, code 16 (the model's sweep) | 15.5 mV | 12.9 mV | 18.9 mV |
+| comparator noise at VOUT, rms (estimate) | 1.25 mV | 1.24 mV | 1.25 mV |
+
+The comparator's noise fell from about 2.4 mV with the earlier comparator, whose input pair was
+1 um by 1 um, to 1.25 mV with the pair in weak inversion (8 um by 0.4 um).
 
 The model's optimum for this specification (doc/model_optimum.png, model only) lies near 10 to
 13 MHz, a switch-to-capacitor area ratio of 0.05 to 0.09 and about 4.6 pF a stage, against the
