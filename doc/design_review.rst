@@ -226,7 +226,10 @@ that covers it. Figures are from the runs named in the README's results.
      - Closed. The cross-coupled loads are gone: a current of four bias units in series (1/20 of
        the five-unit tail) sinks from one diode load while cmp is high or test is high, with the
        input pair (8 um / 0.4 um) in weak inversion, so h = 2 (1/20) n U_T at the input
-       (notes on the hysteresis spread). Hysteresis at VOUT HY1_FIGURES.
+       (notes on the hysteresis spread). Hysteresis at VOUT over codes 0, 16 and 31: 11.9 to
+       21.3 mV over the corners, 12.8 to 19.5 mV over the 8 samples; the trimmed cycle's peak
+       to peak 24.9 to 46.5 mV in samples 2 to 8 (CI run). Sample 1's window is a chatter, not
+       a cycle (HY2).
      - own rows comp_hysteresis_low, comp_hysteresis_high and their mismatch rows (comp bench at
        every corner and in 8 samples); own row ripple_mismatch (trim bench, 8 samples)
    * - RV6
@@ -234,7 +237,12 @@ that covers it. Figures are from the runs named in the README's results.
        up to about 22,700 CPU s in signoff/adaptrail.toml alone, so a 2-core machine would need
        about three hours.
      - high
-     - RV6_FIX
+     - The benches end as soon as their figures are known (windows closed at cmp edges, start-up
+       once settled, stress 0.5 us after its second wake), the trim bench starts its decks from
+       their operating points and regulates its two codes side by side, the shutdown bench
+       steps at 0.2 ns, the pump bench runs on KLU (notes on CI's CPU budget, with what was
+       dropped). The CI run took 15,436 CPU s and 2259 s: both budgets still missed, listed in
+       signoff/pending (ci_cpu).
      - .ci/run prints its wall time and summed CPU; the README's table of each bench's CPU
    * - RV7
      - 11 of 416 cases of the logic bench were trimmed one code high, since code 31 could not
@@ -260,7 +268,9 @@ that covers it. Figures are from the runs named in the README's results.
    * - Q3
      - The CI budget was already missed, and the second plan adds about half again.
      - high
-     - Q3_FIX
+     - Each bench's CPU measured and cut as RV6; no row, corner or sample dropped. At 15,436 CPU
+       s the budget is still missed before the second level and soft-start are added: open,
+       signoff/pending ci_cpu.
      - .ci/run's printed wall and CPU; the README's table of each bench's CPU
    * - Q4
      - The hysteresis budget is missed by its own formula: h follows the code (-8.7 % to
@@ -268,7 +278,19 @@ that covers it. Figures are from the runs named in the README's results.
        inversion coefficient of 2, the bias spread.
      - high
      - The pair in weak inversion (w/l 20) with i_h a fixed share of the tail from the same
-       bias units; the delay at 2 mV overdrive Q4_DELAY. The largest hysteresis (fast, code 31)
+       bias units; the delay at 2 mV overdrive 12.0 to 24.5 ns over the corners
+       (30 ns budget). The largest hysteresis (fast, code 31)
        lies in the ripple figures, which the corners' ripple row and ripple_mismatch hold.
      - comp bench: hysteresis at codes 0, 16 and 31 at every corner and in 8 samples, own row
        comp_delay; crossings study (doc/crossings.md)
+   * - HY2
+     - Found by the trim bench in the CI run: in mismatch sample 1 cmp falls about 20 ns after
+       each rise at a burst's start, while the tap falls, and rises again about 10 ns later, so
+       its trimmed window closed after 32 ns with 3.6 mV peak to peak.
+     - medium
+     - None yet; cause not established (the clock driver's supply current as the pump starts,
+       or the hysteresis current's own switching into node a, are the suspects; the mos cap on
+       the stack's node h3 is not, notes on the chatter at a burst's start). Every row holds.
+     - signoff/pending comp_burst_chatter; ripple_mismatch (its figure for sample 1 is no limit
+       cycle)
+
