@@ -293,4 +293,17 @@ that covers it. Figures are from the runs named in the README's results.
        the stack's node h3 is not, notes on the chatter at a burst's start). Every row holds.
      - signoff/pending comp_burst_chatter; ripple_mismatch (its figure for sample 1 is no limit
        cycle)
+   * - Q1
+     - A soft-start at half the natural peak leaves no room for the 10 us start-up, and a
+       half-rate clock fails both rows.
+     - high
+     - Open: the soft-start is not built yet. The plan takes its limit from the start-up budget
+       (500 uA averaged over a clock cycle, acting only while VOUT is low).
+     - none yet (rows startup and the plan's inrush_peak, when built)
+   * - Q5
+     - A soft-start disarmed at the first cmp fall leaves later rises unlimited.
+     - medium
+     - Open: the soft-start is not built yet. The plan arms it at every en rise and every change
+       of the level pin from 1 to 0, and releases it at the next fall of cmp.
+     - none yet (stress bench and the plan's level bench, when built)
 
