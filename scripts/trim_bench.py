@@ -11,14 +11,15 @@ gives the same mismatch draw, so a sample is trimmed and measured as one part.
 Each deck starts from its operating point with the supplies, en and the tester up, so the divider
 starts settled: no wake, and no wait for the tap's 0.6 us time constant. In the regulation the
 tester holds VOUT a little below the threshold that the search found, so the pump runs and charges
-its stages against the tester until the relay opens.
+its stages against the tester until the relay opens. A deck whose operating point is not found
+cleanly wakes from VIN = 0 instead.
 
 The regulation runs without the co-simulator: a second start of Icarus in one ngspice process
 left three of eleven runs waiting on each other's threads for good.
 
-Prints vout_trimmed_v, untrimmed_err_pct, code, regulation_retries, trimmed_cycle_us (the
-trimmed cycle's length), trimmed_ripple_mv (its peak to peak) and regulation_end_us (the simulated
-length of the longer regulation).
+Prints vout_trimmed_v, untrimmed_err_pct, code, regulation_retries, search_retries, wakes (the
+decks that woke from VIN = 0), trimmed_cycle_us (the trimmed cycle's length), trimmed_ripple_mv
+(its peak to peak) and regulation_end_us (the simulated length of the longer regulation).
 """
 import re
 import subprocess

@@ -37,7 +37,7 @@ The CI run of 2026-12-25 14:04 (clean clone, 8 cores, both configurations side b
 stay listed in signoff/pending (ci_cpu). What is left is mostly simulated time that the figures
 need: eleven trim runs (each a 10 us search and two regulations, seven of them with a deck woken
 from VIN = 0 since its operating point was not found cleanly), three stress sequences of 10.5 us
-and three start-ups of 6 to 8 us, each at about 100 CPU s per microsecond. A faster comparator of
-the operating point (fewer trim decks woken) and a shorter trim search (fewer settling cycles per
+and three start-ups of 6 to 8 us, each at about 100 CPU s per microsecond. Operating points found
+cleanly (fewer trim decks woken) and a shorter trim search (fewer settling cycles per
 decision, which the logic's bench would have to show) are the next levers.
 
