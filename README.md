@@ -61,7 +61,7 @@ are schematics with estimated wire loads. "CI run" is the .ci/run of 2026-12-25 
 clone of commit ec9536d, with an empty HOME: signoff/adaptrail.toml and signoff/ar_pump.toml both
 ended SIGNOFF PASS (32 of 32 spec items and both faults in adaptrail; DRC, LVS, extraction, 3 of 3
 spec items and both faults in ar_pump), in 2259 s of wall time and 15,436 CPU s. The commits after
-it change documents and notes only. Stretch rows gate nothing; the one missed is
+it change documents, notes and the trim bench's docstring only. Stretch rows gate nothing; the one missed is
 shutdown_current_stretch.
 
 | row | limit | typ_1p20V_27C | slow_1p08V_m20C | fast_1p32V_85C | run |
@@ -106,8 +106,8 @@ The trimmed means lie -0.12 %, +0.42 % and -0.77 % from 3.00 V at typical, slow 
 samples 1 to 8 (3.003, 2.992, 2.996, 2.997, 2.991, 2.991, 3.008 and 2.996 V at codes 22, 13, 21,
 19, 14, 19, 17 and 21), all within +-1 %. Their untrimmed errors at code 16 were -3.8 % to +1.2 %.
 The search runs at 27 C and 1.20 V, so the corners' trimmed means also carry the threshold's drift
-with temperature and supply. Each deck of the trim bench is first run for 1 ns; in seven of the
-eleven runs one or two of its three decks showed trouble finding its operating point and woke
+with temperature and supply. Each deck of the trim bench is first run for 1 ns; in eight of the
+eleven runs one or two of its three decks showed trouble finding their operating point and woke
 from VIN = 0 instead (the bench's wakes figure; notes on the trim bench's CPU). One regulation
 (sample 4) stopped and ran again at 0.07 ns.
 

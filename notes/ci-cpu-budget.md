@@ -35,7 +35,7 @@ known, and the trim bench woke the rail twice a run.
 The CI run of 2026-12-25 14:04 (clean clone, 8 cores, both configurations side by side) took
 15,436 CPU s and 2259 s of wall time: 7 % over the CPU budget and 26 % over the wall time. Both
 stay listed in signoff/pending (ci_cpu). What is left is mostly simulated time that the figures
-need: eleven trim runs (each a 10 us search and two regulations, seven of them with a deck woken
+need: eleven trim runs (each a 10 us search and two regulations, eight of them with a deck woken
 from VIN = 0 since its operating point was not found cleanly), three stress sequences of 10.5 us
 and three start-ups of 6 to 8 us, each at about 100 CPU s per microsecond. Operating points found
 cleanly (fewer trim decks woken) and a shorter trim search (fewer settling cycles per
