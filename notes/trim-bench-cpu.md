@@ -39,7 +39,7 @@ regulations (1.2 us simulated each, side by side).
 
 ## Later: operating points not found cleanly
 
-The first sign-off run of this bench failed in seven of eleven runs. The whole rail's operating
+The first sign-off run of this bench failed in six of eleven runs. The whole rail's operating
 point at full bias is not always found cleanly: in four searches (KLU) and two regulations
 (Sparse) ngspice met singular matrices or failed its gmin and source stepping, and fell back to a
 transient operating point, which once failed outright (sample 1, code 16). Each deck is now run
