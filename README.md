@@ -113,12 +113,13 @@ from VIN = 0 instead (the bench's wakes figure; notes on the trim bench's CPU). 
 
 The trimmed cycle's peak to peak was 46.2, 38.4 and 30.8 mV at typical, slow and fast, and 24.9
 to 46.5 mV over samples 2 to 8 (cycles of 0.21 to 0.49 us). In sample 1 the window closed 32 ns
-after it opened, with 3.6 mV peak to peak: cmp fell 18 ns into a burst and rose again 15 ns later,
-while the tap had moved 0.3 mV, and fell (its hysteresis is 3 mV at the input). That is a chatter
-of the comparator at the start of a burst, not a limit cycle, so ripple_mismatch's figure for
-sample 1 says nothing of its ripple. The chatter is open (signoff/pending comp_burst_chatter;
-review row HY2; notes on the chatter at a burst's start). The datasheet's plots and their figures are in doc/plots.md (`make plots`);
-they were made before the comparator changed and were not made again.
+after it opened, with 3.6 mV peak to peak: cmp fell 18 ns into a burst, while the tap had fallen
+by 0.1 to 0.3 mV (the hysteresis is 3 mV at the input), and rose again 15 ns later. That is a
+chatter of the comparator at the start of a burst, not a limit cycle, so ripple_mismatch's figure
+for sample 1 says nothing of its ripple. The chatter is open (signoff/pending comp_burst_chatter;
+review row HY2; notes on the chatter at a burst's start). The datasheet's plots and their figures
+are in doc/plots.md (`make plots`); they were made before the comparator changed and were not made
+again.
 
 The crossings (slow hot, fast cold and fast hot at 1.08 V, passives against transistors) are in
 doc/crossings.md: every block's shortest bench met its rows there, and the comparator's and the
