@@ -288,9 +288,9 @@ that covers it. Figures are from the runs named in the README's results.
        each rise at a burst's start, while the tap falls, and rises again about 10 ns later, so
        its trimmed window closed after 32 ns with 3.6 mV peak to peak.
      - medium
-     - None yet; cause not established (the clock driver's supply current as the pump starts,
-       or the hysteresis current's own switching into node a, are the suspects; the mos cap on
-       the stack's node h3 is not, notes on the chatter at a burst's start). Every row holds.
+     - None yet; cause not established. Neither the mos cap on the stack's node h3 nor the
+       supply is it (copies of the deck); kickback of the comparator's own switching onto vref
+       and the tap is left to check (notes on the chatter at a burst's start). Every row holds.
      - signoff/pending comp_burst_chatter; ripple_mismatch (its figure for sample 1 is no limit
        cycle)
    * - Q1

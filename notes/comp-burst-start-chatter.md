@@ -13,14 +13,16 @@ The other ten trim runs and the corners' top_reg, eff and startup runs gave whol
 ## Cause
 
 Not established. The tap does not cross a threshold: the comparator turns against its input, so
-something at the burst's start reaches its inner nodes. The suspects are the clock driver's supply
-current as the pump starts (the comparator's loads and gain stage return to VIN) and the
-hysteresis current's own switching transient into node a. With the mos cap on the stack's inner
-node h3 made minimal (0.15 um by 0.13 um, same draw) the deck gave the same 31 ns window, so that
-cap is not the cause.
+something at the burst's start reaches its inner nodes or its inputs. Two suspects were run out on
+copies of sample 1's regulation deck (same draw):
+- the mos cap on the stack's node h3: made minimal (0.15 um by 0.13 um), the deck gave the same
+  window (31 ns);
+- the supply: with the comparator alone on a separate, clean 1.2 V source (a diagnostic copy
+  only), the window was the same to 0.1 ns (2.0466 to 2.0791 us).
+Left to check: kickback of the comparator's own switching (node a as the hysteresis current turns
+on) through the input pair's gate-drain capacitance onto vref (10 kOhm from the bench's source)
+and onto the tap (the mux's 0.1 to 2 MOhm).
 
 ## Fix
 
-None yet; listed in signoff/pending (comp_burst_chatter). What would show the cause: the same deck
-with the comparator's vin from a separate source, and with its hysteresis switch driven from a
-delayed copy of out.
+None yet; listed in signoff/pending (comp_burst_chatter).
