@@ -143,27 +143,26 @@ carry the threshold's drift with temperature and supply (fast: -0.77 %).
 
 ## Plots
 
-Made by `make plots` (scripts/plots.py, study/plots.toml) on 2026-12-25, 04:10 to 04:25, with the
-earlier comparator (hysteresis from cross-coupled loads) and before the trim centring; they were
-not made again after the comparator changed. Each plot's runs and figures are in doc/plots.md. The
-pump core is extracted in every whole-rail run.
+Made by `make plots` (scripts/plots.py, study/plots.toml) on 2026-12-25, 14:58 to 15:13, on a clean
+clone of the commit after the CI run (the same circuit); each plot's runs and figures are in
+doc/plots.md. The pump core is extracted in every whole-rail run.
 
 ![Efficiency against load current at typ_1p20V_27C: whole rail (transistors) at 5, 10, 20 and 40 uA, and the behavioural model's curve](plot_efficiency.png)
 
-Efficiency at typ_1p20V_27C: 19.8, 27.4, 31.3 and 31.4 % at 5, 10, 20 and 40 uA (whole rail,
-averaged over three to five whole limit cycles), model 19.7, 24.8, 28.5 and 30.8 %. The 20 uA
-point's window differs from the eff bench's, which gave 29.4 % in the CI run.
+Efficiency at typ_1p20V_27C: 18.1, 24.9, 29.9 and 30.7 % at 5, 10, 20 and 40 uA (whole rail,
+averaged over four to nine whole limit cycles), model 19.3, 24.5, 28.3 and 30.6 %. The 20 uA
+point's window differs from the eff bench's, which gave 28.4 % in the CI run.
 
 ![Start-up waveform at typ_1p20V_27C, 10 uA: VOUT and cmp from the enable edge](plot_startup.png)
 
-Start-up at typ_1p20V_27C and VIN 1.20 V: 3.94 us from the enable edge to within 2 % of 3.014 V,
-run at a 0.07 ns largest step (at 0.1 ns this copy of the deck stopped at 6.0 us). The
-specification's row is taken at VIN 1.08 V (4.84 us at typical in the CI run).
+Start-up at typ_1p20V_27C and VIN 1.20 V: 3.89 us from the enable edge to within 2 % of 2.989 V,
+run at a 0.07 ns largest step (at 0.1 ns an earlier copy of the deck stopped at 6.0 us). The
+specification's row is taken at VIN 1.08 V (4.80 us at typical in the CI run).
 
 ![Regulation threshold against trim code at the three corners, with the 3.00 V +-2 % band](plot_trim.png)
 
 The divider's threshold, VREF over its ratio, at every code and corner: 2.734 to 2.743 V at code
-0, 2.995 to 3.001 V at code 16, 3.290 to 3.293 V at code 31. The comparator's offset and
+0, 2.995 to 3.001 V at code 16, 3.289 to 3.292 V at code 31. The comparator's offset and
 hysteresis are not in this plot; the trim takes them out with the divider's error.
 
 ![The pump core ar_pump as drawn](ar_pump_layout.png)
