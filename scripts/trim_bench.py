@@ -368,18 +368,10 @@ def run(folder, vdd, temp, vlogic, header=None, netlist=None):
     spicerun.existing(folder / DESIGN, "the Icarus design")
     wake = not clean_start(folder, "trim_run", title, body, search_control(vlogic, settle), header, netlist)
     search_body = [*body, *train(*WAKE_TRAIN)] if wake else body
-    search_retries = 0
-    for step in (SEARCH_STEP, SEARCH_RETRY_STEP):
-        deck = spicerun.write_deck(folder / "trim_run.sp", title, search_body,
-                                   search_control(vlogic, settle, step, wake), header, netlist)
-        log = folder / "trim_run.log"
-        try:
-            text = spicerun.run(deck, log, folder)
-            break
-        except SpiceError:
-            if step == SEARCH_RETRY_STEP or not stopped(log.read_text(errors="replace") if log.exists() else ""):
-                raise
-            search_retries += 1
+    text, search_retries = run_with_retries(
+        folder, "trim_run", (SEARCH_STEP, SEARCH_RETRY_STEP),
+        lambda step: spicerun.write_deck(folder / "trim_run.sp", title, search_body,
+                                         search_control(vlogic, settle, step, wake), header, netlist))
     check_temperatures(text, TRIM_TEMP)
     search = spicerun.read_values(folder / SEARCH, SEARCH_NAMES)
     code = decode(search, vlogic)
@@ -402,28 +394,33 @@ def regulate(folder, title, body, vdd, temp, code, expected, which, header=None,
     """A regulation at code in an ngspice of its own, from VIN = 0 where its operating point is
     not found cleanly, and run again at a shorter step where it stopped; returns the number of
     such runs and whether it woke."""
-    retries = 0
     name = Path(WINDOWS[which]).stem
     kept = regulation_body(body)
     wake = not clean_start(folder, name, title, kept,
                            regulation_control(vdd, temp, code, expected, MAX_STEP, WINDOWS[which]), header, netlist)
-    for step in (MAX_STEP, *RETRY_STEPS):
-        deck = spicerun.write_deck(folder / f"{name}.sp", title, kept,
-                                   regulation_control(vdd, temp, code, expected, step, WINDOWS[which], wake),
-                                   header, netlist)
-        log = folder / f"{name}.log"
-        try:
-            text = spicerun.run(deck, log, folder)
-            break
-        except SpiceError:
-            text = log.read_text(errors="replace") if log.exists() else ""
-            if step == RETRY_STEPS[-1] or not stopped(text):
-                raise
-            # the sign-off voids a run whose output quotes an ngspice error, so the retry is
-            # told by its figure regulation_retries alone
-            retries += 1
+    text, retries = run_with_retries(
+        folder, name, (MAX_STEP, *RETRY_STEPS),
+        lambda step: spicerun.write_deck(folder / f"{name}.sp", title, kept,
+                                         regulation_control(vdd, temp, code, expected, step, WINDOWS[which], wake),
+                                         header, netlist))
     check_temperatures(text, temp)
     return retries, wake
+
+
+def run_with_retries(folder, name, steps, deck_at):
+    """Run the deck that deck_at(step) writes at each step in turn until one finishes; a run that
+    stopped for a too small step goes on to the next, any other failure and a stop at the last step
+    raise. Returns the log's text and the number of runs that stopped."""
+    log = folder / f"{name}.log"
+    for retries, step in enumerate(steps):
+        try:
+            return spicerun.run(deck_at(step), log, folder), retries
+        except SpiceError:
+            text = log.read_text(errors="replace") if log.exists() else ""
+            # the sign-off voids a run whose output quotes an ngspice error, so the retry is
+            # told by its figures regulation_retries and search_retries alone
+            if step == steps[-1] or not stopped(text):
+                raise
 
 
 def check_temperatures(text, temp):

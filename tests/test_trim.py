@@ -322,3 +322,41 @@ def test_a_woken_deck_ramps_from_0_and_waits_for_the_tap():
     assert f"tran 1n {trim_bench.number(trim_bench.search_time(20, True))} 0 2e-09" in search
     assert trim_bench.search_time(20, True) - trim_bench.search_time(20) == pytest.approx(0.4e-6)
     assert not any(line.startswith("alter ") for line in trim_bench.search_control(1.2, 20))
+
+
+def test_runs_go_on_to_the_next_step_only_after_a_stop(tmp_path, monkeypatch):
+    stop = "Doing analysis at TEMP = 27.000000\ndoAnalyses: TRAN:  Timestep too small; time = 1e-06\n"
+    other = "Doing analysis at TEMP = 27.000000\nError: no such vector x\n"
+    steps = (2e-9, 1e-9, 0.5e-9)
+
+    def runs(logs):
+        tried = []
+
+        def run(deck, log, folder):
+            tried.append(deck)
+            text = logs[len(tried) - 1]
+            log.write_text(text)
+            if "Timestep" in text or "Error" in text:
+                raise SpiceError("ngspice failed")
+            return text
+        monkeypatch.setattr(spicerun, "run", run)
+        return tried
+
+    # a stop, then a clean run at the next step
+    tried = runs([stop, "Doing analysis at TEMP = 27.000000\n"])
+    text, retries = trim_bench.run_with_retries(tmp_path, "deck", steps, lambda step: step)
+    assert (retries, tried) == (1, [2e-9, 1e-9])
+    assert "Timestep" not in text
+    # a failure that is no stop is not run again
+    tried = runs([other, ""])
+    with pytest.raises(SpiceError):
+        trim_bench.run_with_retries(tmp_path, "deck", steps, lambda step: step)
+    assert tried == [2e-9]
+    # a stop at every step fails at the last one
+    tried = runs([stop, stop, stop])
+    with pytest.raises(SpiceError):
+        trim_bench.run_with_retries(tmp_path, "deck", steps, lambda step: step)
+    assert tried == list(steps)
+    # a clean first run needs no retry
+    tried = runs(["Doing analysis at TEMP = 27.000000\n"])
+    assert trim_bench.run_with_retries(tmp_path, "deck", steps, lambda step: step)[1] == 0
