@@ -79,7 +79,8 @@ xrl7 l6 lo vss rhigh w=0.5u l=35.9u
 * The search truncates to the highest code whose threshold lies at or below the forced 3.00 V, and
 * the rail regulates half its hysteresis below that threshold, so a trim at the bare ratio lands
 * about half a step plus half the hysteresis low. In test mode this segment lifts the tap by that
-* ratio (0.55 %); outside it the switch shorts the segment, about 0.02 % of the ratio at slow.
+* ratio (0.53 % at typical); outside it the switch shorts the segment, which left the trim span at
+* slow as it was (-8.62 %, +9.70 %, divider bench).
 xro lo vss vss rhigh w=1u l=4.02u
 xmo lo testb vss vss sg13_lv_nmos w=4u l=0.13u
 
