@@ -61,8 +61,8 @@ are schematics with estimated wire loads. "CI run" is the .ci/run of 2026-12-25 
 clone of commit ec9536d, with an empty HOME: signoff/adaptrail.toml and signoff/ar_pump.toml both
 ended SIGNOFF PASS (32 of 32 spec items and both faults in adaptrail; DRC, LVS, extraction, 3 of 3
 spec items and both faults in ar_pump), in 2259 s of wall time and 15,436 CPU s. The commits after
-it change documents, notes and a comment in the divider, and fold the trim bench's two retry loops into one function
-(`signoff sim signoff/adaptrail.toml trim` at typical afterwards gave the CI run's figures to the
+it change documents, notes and a comment in the divider, and fold the trim bench's two retry
+loops into one function (`signoff sim signoff/adaptrail.toml trim` at typical afterwards gave the CI run's figures to the
 last digit). Stretch rows gate nothing; the one missed is
 shutdown_current_stretch.
 
