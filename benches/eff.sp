@@ -52,7 +52,24 @@ if ok
   let eta_pct = 100*pout_avg/pin_avg
   let pin_uw = pin_avg*1e6
   let pout_uw = pout_avg*1e6
-  print eta_pct pin_uw pout_uw
+  * shortest low time of cmp: from each fall in the window to the next rise; the loop ends at
+  * the window's closing rise, and a measure that finds no edge stops it short, so prints nothing
+  let gap = t2 - t1
+  let t_at = t1
+  let t_was = 0
+  while (t_at lt tlate) and (t_at gt t_was)
+    let t_was = t_at
+    meas tran t_fall when v(cmp)=$&vhalf fall=1 td=$&t_at
+    meas tran t_at when v(cmp)=$&vhalf rise=1 td=$&t_fall
+    if t_at - t_fall lt gap
+      let gap = t_at - t_fall
+    end
+  end
+  let ok = t_at ge tlate
+  let cmp_min_gap_ns = gap*1e9
+  if ok
+    print eta_pct pin_uw pout_uw cmp_min_gap_ns
+  end
 end
 .endc
 .end

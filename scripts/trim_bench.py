@@ -19,7 +19,9 @@ left three of eleven runs waiting on each other's threads for good.
 
 Prints vout_trimmed_v, untrimmed_err_pct, code, regulation_retries, search_retries, wakes (the
 decks that woke from VIN = 0), trimmed_cycle_us (the trimmed cycle's length), trimmed_ripple_mv
-(its peak to peak) and regulation_end_us (the simulated length of the longer regulation).
+(its peak to peak), regulation_end_us (the simulated length of the longer regulation) and
+cmp_min_gap_ns (the shorter of the two regulations' low times of cmp, from the window's fall to its
+closing rise: shorter than about 50 ns, it is a second decision of the comparator, not a cycle).
 """
 import re
 import subprocess
@@ -100,7 +102,8 @@ REGULATION_SAVED = ["vout", "cmp", "test"]
 SEARCH_NAMES = ["search_done", "code", "tester_vout", "s0", "s1", "s2", "s3", "s4"]
 # the two regulations: the found code's (trimmed) and code 16's (untrimmed), each in its own file
 WINDOWS = {"t": "trim_found.txt", "u": "trim_nominal.txt"}
-WINDOW_NAMES = ["w_from", "w_t1", "w_t2", "w_mean", "w_vmax", "w_vmin", "hold_cmp", "test_high", "w_wake"]
+WINDOW_NAMES = ["w_from", "w_t1", "w_t2", "w_fall", "w_mean", "w_vmax", "w_vmin", "hold_cmp", "test_high",
+                "w_wake"]
 
 
 def settle_cycles(source):
@@ -177,10 +180,12 @@ def number(value):
 
 def window(half, start=WINDOW_FROM):
     """Mean VOUT, its highest and lowest over one whole limit cycle from WINDOW_FROM: first to
-    second rise of cmp."""
+    second rise of cmp, and the fall between them. With no other rise between the two, that fall is
+    the window's only one, so the low time from it to the second rise is the window's shortest."""
     return [
         f"meas tran w_t1 when v(cmp)={number(half)} rise=1 td={number(start)}",
         f"meas tran w_t2 when v(cmp)={number(half)} rise=2 td={number(start)}",
+        f"meas tran w_fall when v(cmp)={number(half)} fall=1 td=$&w_t1",
         "meas tran w_mean avg v(vout) from=$&w_t1 to=$&w_t2",
         "meas tran w_vmax max v(vout) from=$&w_t1 to=$&w_t2",
         "meas tran w_vmin min v(vout) from=$&w_t1 to=$&w_t2",
@@ -334,6 +339,16 @@ def whole_cycles(values, which):
     return values["w_mean"]
 
 
+def low_time(values, which):
+    """The low time of cmp in a regulation's window: from its fall to the window's closing rise.
+    A fall outside the window (a stale or missing measure) fails."""
+    first, fall, last = values["w_t1"], values["w_fall"], values["w_t2"]
+    if not first < fall < last:
+        raise SpiceError(f"the {which} window gives no gap: its fall at {fall:.4g} s is not between "
+                         f"its rises at {first:.4g} s and {last:.4g} s")
+    return last - fall
+
+
 def checked(values, which, vdd):
     """A regulation's window, refused where test was high or, from the operating point, the pump
     did not run against the tester (its stages then start the window uncharged; after a wake the
@@ -353,7 +368,8 @@ def figures(search, found, nominal, vlogic, vdd):
     return {"vout_trimmed_v": trimmed, "untrimmed_err_pct": (untrimmed - TARGET) / TARGET * 100,
             "code": code, "trimmed_cycle_us": (found["w_t2"] - found["w_t1"]) * 1e6,
             "trimmed_ripple_mv": (found["w_vmax"] - found["w_vmin"]) * 1e3,
-            "regulation_end_us": max(found["w_t2"], nominal["w_t2"]) * 1e6}
+            "regulation_end_us": max(found["w_t2"], nominal["w_t2"]) * 1e6,
+            "cmp_min_gap_ns": min(low_time(found, "trimmed"), low_time(nominal, "untrimmed")) * 1e9}
 
 
 def run(folder, vdd, temp, vlogic, header=None, netlist=None):
@@ -457,6 +473,7 @@ def main():
     print(f"trimmed_cycle_us = {found['trimmed_cycle_us']:.3f}")
     print(f"trimmed_ripple_mv = {found['trimmed_ripple_mv']:.1f}")
     print(f"regulation_end_us = {found['regulation_end_us']:.3f}")
+    print(f"cmp_min_gap_ns = {found['cmp_min_gap_ns']:.2f}")
     return 0
 
 

@@ -33,6 +33,21 @@ def sawtooth(period, first, end, low=2.97, high=3.07, ramp=None):
     ]
 
 
+def edges(times, vout=3.0):
+    """cmp from 0, crossing VDD / 2 at each of times in turn, a rise first, with 1 ns edges; VOUT
+    steady."""
+    points, level = ["0 0"], 0
+    for t in times:
+        points += [f"{t - 0.5e-9:.6g} {level}", f"{t + 0.5e-9:.6g} {VDD - level}"]
+        level = VDD - level
+    return [f"Vcmp cmp 0 pwl({' '.join(points)})", f"Vout vout 0 {vout}"]
+
+
+def cycles(first, period, count, high=0.18e-6):
+    """Crossings of whole cycles: a rise every period from first, a fall high after each."""
+    return [t for n in range(count) for t in (first + n * period, first + n * period + high)]
+
+
 def bench_lines(name):
     """The bench deck's parameters, transient, saves and .control section, without its circuit."""
     kept, inside = [], False
@@ -67,6 +82,49 @@ def test_top_reg_window_closes_at_the_first_rise_after_tlate(tmp_path):
     assert values["vout_mean_v"] == pytest.approx(3.02, abs=2e-3)
     assert values["ripple_mv"] == pytest.approx(100.0, abs=1.0)
     assert values["iin_ua"] == pytest.approx(1200.0, rel=1e-3)
+    # high for 0.18 us of each 0.45 us, with 1 ns edges: low for 0.27 us less 1 ns
+    assert values["cmp_min_gap_ns"] == pytest.approx(269.0, abs=0.2)
+
+
+# whole cycles of 0.45 us from 0.13 us, a 5 ns chatter before the window (from the rise at
+# 2.38 us to the one at 4.18 us), and one after it
+BEFORE = [1.0e-6, 1.005e-6]
+AFTER = [4.3e-6, 4.305e-6]
+
+
+@pytest.mark.parametrize("name", ["top_reg", "eff"])
+def test_chatter_first_in_the_window_gives_its_gap(tmp_path, name):
+    # in the window's first cycle cmp falls 20 ns after its rise and rises again 20 ns later
+    early = cycles(0.13e-6, 0.45e-6, 5) + BEFORE + [2.38e-6, 2.40e-6, 2.42e-6, 2.56e-6] + cycles(2.83e-6, 0.45e-6, 4)
+    values, _ = run_deck(tmp_path, name, [*SUPPLY, *edges(sorted(early) + AFTER)])
+    assert values["cmp_min_gap_ns"] == pytest.approx(20.0, abs=0.2)
+
+
+@pytest.mark.parametrize("name", ["top_reg", "eff"])
+def test_chatter_last_in_the_window_gives_its_gap(tmp_path, name):
+    # the last cycle, from the rise at 3.73 us, falls at 4.16 us, 20 ns before the rise at 4.18 us
+    # that closes the window (the first after tlate in either bench)
+    late = cycles(0.13e-6, 0.45e-6, 8) + BEFORE + [3.73e-6, 4.16e-6] + cycles(4.18e-6, 0.45e-6, 2)
+    values, _ = run_deck(tmp_path, name, [*SUPPLY, *edges(sorted(late) + AFTER)])
+    assert values["cmp_min_gap_ns"] == pytest.approx(20.0, abs=0.2)
+    # whole cycles alone: crossings 0.18 us apart after each rise, 0.45 us between rises
+    values, _ = run_deck(tmp_path, name, [*SUPPLY, *edges(sorted(cycles(0.13e-6, 0.45e-6, 11) + BEFORE))])
+    assert values["cmp_min_gap_ns"] == pytest.approx(270.0, abs=0.2)
+
+
+@pytest.mark.parametrize("name", ["top_reg", "eff"])
+@pytest.mark.parametrize("edge", ["fall", "rise"])
+def test_a_gap_loop_that_stops_short_prints_nothing(tmp_path, name, edge):
+    # the loop's measure of one edge finds none (its 99th): the loop stops before the window's end
+    lines = [line.replace(f"{edge}=1 td=$&t_", f"{edge}=99 td=$&t_") for line in bench_lines(name)]
+    assert lines != bench_lines(name)
+    deck = tmp_path / "short.sp"
+    sources = [*SUPPLY, *sawtooth(0.45e-6, 0.13e-6, 5e-6)]
+    deck.write_text("\n".join(["short", f".param vdd={VDD}", *sources, *lines, ".end"]) + "\n")
+    done = subprocess.run(["ngspice", "-b", str(deck)], cwd=tmp_path, capture_output=True, text=True)
+    text = done.stdout + done.stderr
+    assert "out of interval" in text
+    assert not re.search(r"^(cmp_min_gap_ns|ripple_mv|eta_pct) = ", text, re.M)
 
 
 def paused_at(tmp_path, name, sources):
@@ -96,6 +154,8 @@ def test_top_reg_waits_for_a_fall_when_cmp_is_high_at_tlate(tmp_path):
     values, _ = run_deck(tmp_path, "top_reg", sources)
     assert values["vout_mean_v"] == pytest.approx(3.02, abs=2e-3)
     assert values["ripple_mv"] == pytest.approx(100.0, abs=1.0)
+    # low for 0.3 us of each 0.5 us, less the 1 ns edges
+    assert values["cmp_min_gap_ns"] == pytest.approx(299.0, abs=0.2)
 
 
 def test_top_reg_window_that_never_closes_prints_nothing(tmp_path):
@@ -117,6 +177,7 @@ def test_eff_over_whole_cycles(tmp_path):
     assert values["pout_uw"] == pytest.approx(pout * 1e6, rel=2e-3)
     assert values["pin_uw"] == pytest.approx(1440.0, rel=1e-3)
     assert values["eta_pct"] == pytest.approx(100 * pout / 1.44e-3, rel=2e-3)
+    assert values["cmp_min_gap_ns"] == pytest.approx(269.0, abs=0.2)
 
 
 def test_eff_window_that_never_closes_prints_nothing(tmp_path):

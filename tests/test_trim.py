@@ -27,9 +27,11 @@ def search(pins, **changed):
 VDD = 1.08
 
 
-def window(mean, t1=0.5e-6, t2=1.2e-6, **changed):
-    """A regulation's window file: one whole cycle from t1 to t2, 80 mV peak to peak."""
-    values = {"w_from": trim_bench.WINDOW_FROM, "w_t1": t1, "w_t2": t2, "w_mean": mean,
+def window(mean, t1=0.5e-6, t2=1.2e-6, fall=None, **changed):
+    """A regulation's window file: one whole cycle from t1 to t2, cmp falling at fall (0.2 us after
+    t1 unless given), 80 mV peak to peak."""
+    values = {"w_from": trim_bench.WINDOW_FROM, "w_t1": t1, "w_t2": t2,
+              "w_fall": t1 + 0.2e-6 if fall is None else fall, "w_mean": mean,
               "w_vmax": mean + 0.03, "w_vmin": mean - 0.05, "hold_cmp": VDD, "test_high": 0.0, "w_wake": 0.0}
     values.update(changed)
     return values
@@ -96,6 +98,33 @@ def test_figures_refuse_a_window_that_is_not_closed_in_time():
     found = trim_bench.figures(search(12), window(3.01, t2=2.5e-6), window(3.0), VLOGIC, VDD)
     assert found["trimmed_cycle_us"] == pytest.approx(2.0)
     assert found["regulation_end_us"] == pytest.approx(2.5)
+
+
+def test_min_gap_is_the_shorter_regulations_whichever_holds_it():
+    # low times: 1.2 - 1.05 = 0.15 us and 1.2 - 0.8 = 0.4 us
+    short, whole = window(3.01, fall=1.05e-6), window(3.0, fall=0.8e-6)
+    assert trim_bench.figures(search(12), short, whole, VLOGIC, VDD)["cmp_min_gap_ns"] == pytest.approx(150.0)
+    assert trim_bench.figures(search(12), whole, short, VLOGIC, VDD)["cmp_min_gap_ns"] == pytest.approx(150.0)
+    # a chatter: cmp falls 18 ns after the rise and rises again 20 ns later, closing the window
+    chatter = window(3.0, t1=0.5e-6, t2=0.538e-6, fall=0.518e-6)
+    for found, nominal in ((chatter, whole), (whole, chatter)):
+        assert trim_bench.figures(search(12), found, nominal, VLOGIC, VDD)["cmp_min_gap_ns"] == pytest.approx(20.0)
+
+
+def test_a_regulation_without_a_gap_fails():
+    # a fall at a rise, before the window or after it: a stale or missing measure
+    for fall in (0.5e-6, 0.3e-6, 1.2e-6, 1.5e-6):
+        for found, nominal in ((window(3.01, fall=fall), window(3.0)), (window(3.01), window(3.0, fall=fall))):
+            with pytest.raises(SpiceError, match="no gap"):
+                trim_bench.figures(search(12), found, nominal, VLOGIC, VDD)
+
+
+def test_a_window_file_without_its_fall_fails(tmp_path):
+    path = tmp_path / "trim_found.txt"
+    values = window(3.01)
+    path.write_text("".join(f"{name} = {values[name]:g}\n" for name in trim_bench.WINDOW_NAMES if name != "w_fall"))
+    with pytest.raises(SpiceError, match="w_fall"):
+        spicerun.read_values(path, trim_bench.WINDOW_NAMES)
 
 
 def test_figures_refuse_test_high_or_a_tester_above_the_threshold():
@@ -176,14 +205,24 @@ def sawtooth_rail(period, end, low=2.97, high=3.07, first=0.25e-6):
     ]
 
 
-def regulation_stand_in(tmp_path, period, code=19):
-    """A regulation's control lines on stand-in sources: cmp and VOUT as sawtooth_rail, and the
-    sources that the regulation alters, each into a resistor."""
+def chattering_rail(fall, rise):
+    """cmp high at 0.15 us, falling at each of fall and rising at each of rise (1 ns edges), VOUT
+    at 3.0 V."""
+    points = ["0 0", "0.15u 0", "0.151u 1.2"]
+    for down, up in zip(fall, rise):
+        points += [f"{down - 0.5e-9:.6g} 1.2", f"{down + 0.5e-9:.6g} 0",
+                   f"{up - 0.5e-9:.6g} 0", f"{up + 0.5e-9:.6g} 1.2"]
+    return [f"Vcmp cmp 0 pwl({' '.join(points)})", "Vout vout 0 3.0"]
+
+
+def regulation_stand_in(tmp_path, period, code=19, rail=None):
+    """A regulation's control lines on stand-in sources: cmp and VOUT as sawtooth_rail (or rail),
+    and the sources that the regulation alters, each into a resistor."""
     sources = ["vin", "ven", "vtest", "vtst", "vrel", "vt0", "vt1", "vt2", "vt3", "vt4"]
     deck = tmp_path / "regulation.sp"
     deck.write_text("\n".join([
         "regulation stand-in",
-        *sawtooth_rail(period, trim_bench.STOP, first=0.15e-6),
+        *(rail or sawtooth_rail(period, trim_bench.STOP, first=0.15e-6)),
         *[f"{name} n{name} 0 pwl(0 0 1 0)\nR{name} n{name} 0 1k" for name in sources],
         "Vtestpin test 0 0",
         ".control",
@@ -223,6 +262,19 @@ def test_regulation_pauses_close_its_window_with_its_cycle(tmp_path):
     assert pins["hold"] == pytest.approx(2.98 - trim_bench.HOLD_BELOW, abs=1e-3)
     # cmp is high (the pulse's first 0.4 period) as the relay opens at 0.2 us
     assert values["hold_cmp"] == pytest.approx(1.2, abs=1e-3)
+    # high for 0.2 us of each 0.5 us, with 1 ns edges: cmp falls at 0.8515 us and rises at 1.1505 us
+    assert trim_bench.low_time(values, "trimmed") == pytest.approx(299e-9, abs=0.2e-9)
+    assert found["cmp_min_gap_ns"] == pytest.approx(299.0, abs=0.2)
+
+
+def test_regulation_gives_the_gap_of_a_chatter_that_closes_its_window(tmp_path):
+    # rises at 0.65 us (the window's first) and 0.688 us: cmp falls 18 ns after the first and
+    # rises 20 ns later, which closes the window; whole cycles follow
+    rail = chattering_rail([0.4e-6, 0.668e-6, 0.9e-6, 1.4e-6], [0.65e-6, 0.688e-6, 1.15e-6, 1.65e-6])
+    values, _ = regulation_stand_in(tmp_path, None, rail=rail)
+    assert values["w_t1"] == pytest.approx(0.65e-6, abs=1e-10)
+    assert values["w_t2"] == pytest.approx(0.688e-6, abs=1e-10)
+    assert trim_bench.low_time(values, "untrimmed") == pytest.approx(20e-9, abs=0.2e-9)
 
 
 def test_regulation_waits_for_a_long_cycle(tmp_path):
