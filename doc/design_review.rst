@@ -8,7 +8,8 @@ of the pump's gate drive changed the architecture, so it was reviewed on its own
 built (GD1 to GD4), by a reviewer given only the specification, the plan and the repair. The
 landed design was reviewed once more as measured (RV6 to RV8), and the second revision of the plan
 (a second rail level, soft-start and hysteresis by a ratio) before it was built (Q1 to Q5; Q1 and
-Q5 belong to the second level and soft-start, which are not built yet). The table keeps each
+Q5 belong to the second level and soft-start, which are not built yet). The landed hysteresis by a
+ratio was reviewed as measured (RV9 to RV11). The table keeps each
 failing case that held, its severity, the fix or the reason for none, and the bench, row or test
 that covers it. Figures are from the runs named in the README's results.
 
@@ -288,11 +289,43 @@ that covers it. Figures are from the runs named in the README's results.
        each rise at a burst's start, while the tap falls, and rises again about 10 ns later, so
        its trimmed window closed after 32 ns with 3.6 mV peak to peak.
      - medium
-     - None yet; cause not established. Neither the mos cap on the stack's node h3 nor the
-       supply is it (copies of the deck); kickback of the comparator's own switching onto vref
-       and the tap is left to check (notes on the chatter at a burst's start). Every row holds.
-     - signoff/pending comp_burst_chatter; ripple_mismatch (its figure for sample 1 is no limit
-       cycle)
+     - Open. The cause is RV9's: the comparator's own edge, neither the mos cap on the stack's
+       node h3 nor the supply (copies of the deck).
+     - as RV9
+   * - RV9
+     - The comparator decides twice. Its hysteresis current, switched at the foot of its stack,
+       reaches node a about 50 ns after the edge that should set it, and the edge kicks nb, so
+       the tail and both loads step together. Review: VOUT falling at 0.1 V/us to 2.94 V and
+       held, out rose, fell 8 to 14 ns later and rose again in samples 1 and 2 at typical; 7 of
+       8 samples at fast decided two or three times at the rail's rate. Bench runs of
+       2026-12-25 on the landed comparator: cmp's shortest low time 9.1 ns (top_reg) and 11.4
+       ns (efficiency bench) at fast and 22.6 ns (efficiency bench) at typical, against at
+       least 169 ns for whole cycles; comp_edge 3 edges at fast, nominal and in 7 of 8 samples.
+     - high
+     - Open. The benches that show it stand: comp_edge (each threshold crossed both ways at the
+       rail's rate and on a slow tail, edges counted 500 ns from the first) and cmp_min_gap_ns on
+       top_reg, the efficiency bench and the trim bench's two regulations. A comparator with the
+       current steered between a and b (no node of the stack moves) decided once at every
+       crossing, but stopped the efficiency and model benches, so it is not landed (notes on the
+       chatter at a burst's start and on the steered comparator's stops). The rows
+       comp_single_edge, comp_single_edge_mismatch, cmp_min_gap and cmp_min_gap_mismatch come
+       with it.
+     - signoff/pending comp_burst_chatter; comp_edge bench and cmp_min_gap_ns (printed, no row
+       yet)
+   * - RV10
+     - CI's wall was set by the order of the rows: the sign-off starts runs eight at a time in
+       the rows' order, and the stress runs started 30 minutes in.
+     - medium
+     - Closed: the locked rows now stand longest run first, and the project's copy equals the
+       lock.
+     - .ci/run's printed wall time; signoff lock
+   * - RV11
+     - CI's CPU stays over budget: 15,483 CPU s in the review's clean-clone run against 14,400.
+     - medium
+     - Open: a 0.2 ns step held every figure of top_reg, startup, stress and trim within a tenth
+       of its margin, but was measured with the steered comparator, and the model bench stopped
+       at it (notes on the whole-rail benches at 0.2 ns). No whole-rail run was added.
+     - .ci/run's printed CPU; signoff/pending ci_cpu
    * - Q1
      - A soft-start at half the natural peak leaves no room for the 10 us start-up, and a
        half-rate clock fails both rows.

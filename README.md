@@ -193,6 +193,7 @@ to last file):
 | shutdown | 1 | 13 us at 0.2 ns | 592 (fast, earlier comparator) | 437 s |
 | pump (signoff/ar_pump.toml) | 9 (3 corners, 2 faults at each) | 3 us | 131, 145 (typical, slow) | |
 | comp (two decks a corner: its VIN and 1.08 V) | 3 + 8 samples | | 95 to 100 a corner, about 45 a sample | 38 to 86 s a deck |
+| comp_edge (outside CI until its rows land) | 0 | 2.2 + 9 to 13 us of the comparator and divider | 25 to 63 | |
 | divider, lvlshift | 3 each | | 76 (divider, typical) | 79 to 144 s |
 | unburned, rules, trim_rtl, trim_reset, trim_flow | | | | 0 to 72 s |
 
@@ -206,10 +207,15 @@ signoff/pending lists every row that is not met (none in the CI run) and the fig
 listed:
 - ci_cpu: CI took 15,436 CPU s against 14,400 and 37.7 minutes against 30 (notes on CI's CPU
   budget).
-- comp_burst_chatter: in trim sample 1 cmp falls about 20 ns after each rise, at the start of a
-  burst, while the tap falls, and rises again about 10 ns later (notes on the chatter at a burst's
-  start; review row HY2). Every row holds, but ripple_mismatch's figure for that sample is no
-  limit cycle.
+- comp_burst_chatter: the comparator decides twice at some crossings (review RV9). The benches
+  added for it show it on the landed comparator: cmp's shortest low time (cmp_min_gap_ns, printed
+  by top_reg, eff and the trim bench's regulations, no row yet) was 9.1 ns in top_reg and 11.4 ns
+  in eff at fast and 22.6 ns in eff at typical, against at least 169 ns for whole cycles, and
+  comp_edge (`make bench BENCH=comp_edge`, no row yet) counted 3 edges at the fall at the rail's
+  rate at fast, nominal and in 7 of 8 samples (bench runs of 2026-12-25). A comparator with its
+  hysteresis current steered between its loads decided once at every crossing but stopped the
+  eff and model benches, so it is not in cells/ (notes on the chatter at a burst's start and on
+  the steered comparator's stops). Its rows come with it. Every row of the specification holds.
 - pump_gate_drive: the switch gate drive meets the pump current row but not the plan's VSG figure
   (notes/pump-gate-drive.md).
 

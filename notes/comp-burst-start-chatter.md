@@ -1,28 +1,57 @@
-# The comparator chatters at the start of a burst in one trim sample
+# The comparator decided twice: its hysteresis came 50 ns after its own edge
 
 ## Failure
 
 In the CI run of 2026-12-25 14:04 the trim bench's mismatch sample 1 gave a trimmed window of
-32 ns with 3.6 mV peak to peak (ripple_mismatch, met, but not on a limit cycle). Its regulation deck,
-run again by hand with the tap saved, shows the same at each burst's start: cmp rises at the lower
-threshold (VOUT 3.005 V), falls about 20 ns later with VOUT at 3.003 V and the tap 0.1 to 0.3 mV
-lower than at the rise, rises again about 10 ns later, and the burst then runs on to about 3.026 V.
-The other ten trim runs and the corners' top_reg, eff and startup runs gave whole cycles of 0.21 to
-0.5 us.
+32 ns with 3.6 mV peak to peak: cmp fell about 20 ns after a rise at a burst's start and rose again
+about 10 ns later. The design review of the landed hysteresis (RV9) found the same at the
+comparator alone: with VOUT falling at 0.1 V/us to 2.94 V and then held, so that the tap creeps
+through the lower threshold on the divider's slow tail, out rose, fell 8 to 14 ns later and rose
+again in samples 1 and 2 at typical, and at the fast corner 7 of 8 samples decided two or three
+times at the rail's rate.
+
+The benches added for it showed it on the comparator of that landing (bench runs of 2026-12-25,
+nominal draws unless named):
+- comp_edge: 3 edges after the first edge of the fall at the rail's rate at fast, nominal and in
+  samples 1 to 4 and 6 to 8; 3 edges on the slow tail of the fall in samples 4 and 7 at typical.
+- cmp_min_gap: cmp's shortest low time in top_reg's window was 9.1 ns at fast (178 ns at typical,
+  376 ns at slow); in the efficiency bench's window 22.6 ns at typical and 11.4 ns at fast.
 
 ## Cause
 
-Not established. The tap does not cross a threshold: the comparator turns against its input, so
-something at the burst's start reaches its inner nodes or its inputs. Two suspects were run out on
-copies of sample 1's regulation deck (same draw):
-- the mos cap on the stack's node h3: made minimal (0.15 um by 0.13 um), the deck gave the same
-  window (31 ns);
-- the supply: with the comparator alone on a separate, clean 1.2 V source (a diagnostic copy
-  only), the window was the same to 0.1 ns (2.0466 to 2.0791 us).
-Left to check: kickback of the comparator's own switching (node a as the hysteresis current turns
-on) through the input pair's gate-drain capacitance onto vref (10 kOhm from the bench's source)
-and onto the tap (the mux's 0.1 to 2 MOhm).
+As the review measured on sample 2's nodes: the hysteresis current i_h was switched on and off at
+the foot of its four-unit stack. When out rose, the switch pulled the stack's foot hb down at
+once, but the inner nodes h3, h2 and h1 discharged in turn through the bias-limited bottom device,
+so i_h reached node a only about 50 ns after the decision that it should hold. The edge also
+pulled nb down through the stack's capacitance, the weak-inversion tail dropped about 15 %, a and
+b rose together, and in a mismatched sample that common-mode step carried s2 back over the gate's
+trip point. The supply and the mos cap on h3, suspected first, were not the cause (both checked
+on copies of sample 1's deck).
 
-## Fix
+## Attempt: the hysteresis current steered (not landed)
 
-None yet; listed in signoff/pending (comp_burst_chatter).
+A comparator whose i_h always flows and is steered was built and measured on the benches (bench
+runs of 2026-12-25, schematic), but does not stand in cells/ar_comp.spice yet: it stopped several
+of the whole-rail benches (notes on the steered comparator's stops). Its design, for the next
+attempt:
+- a stack of seven bias units (1u/4u, gates on nb) from node hd to vs sinks i_h, 1/35 of the
+  five-unit tail; i_h / gm then lies either side of the balance point, so the thresholds are
+  2 i_h / gm apart and i_h is about half of the landed one per threshold;
+- two switches (sg13_lv_nmos 0.3u/0.13u) from a and from b to hd, gated by ga = out or test (made
+  from s3, whose nmos source is lifted to vin in test mode, so no node of the gate floats) and
+  gb = not ga;
+- each of a and b runs 0.3 fF of wire beside the other phase, which cancels the switches' gate
+  kick: without it the kick opposed every decision and the delay at slow grew by 2 to 3 ns;
+- a mos cap of about 50 fF from hd to vs (w 4u, l 2u) holds hd while both switches are off for a
+  fraction of a ns at each decision, and an sg13_hv_pmos (0.3u/0.4u, gate en) ties hd to vin in
+  shutdown: the cap to vs lifted hd to 1.89 V at fast when vs rose at shutdown (lv rating). To vss
+  or vin instead, the cap made the delay at fast 44 ns.
+
+Its figures (comp bench at a 2 ns step, nominal draws): hysteresis at VOUT 11.0 to 13.2 mV at
+slow, 14.2 to 17.0 mV at typical and 17.6 to 21.2 mV at fast over codes 0, 16 and 31; delay at
+2 mV 25.7, 20.4 and 16.5 ns; headroom 99.7 mV and more; test-mode thresholds 0.005 mV apart. The
+run-mode upper threshold lies 1.5 to 2.8 mV below the test-mode one at VOUT, since the steering
+starts as s3 moves. On comp_edge every crossing at the three corners gave one edge; on the
+whole-rail benches cmp's shortest gap was 191.5, 206.0 and 463.5 ns in top_reg (fast, typical,
+slow) and 176.5 and 268.7 ns in the efficiency bench (fast, slow). What it stopped is in the notes
+on the steered comparator's stops.

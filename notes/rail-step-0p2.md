@@ -1,0 +1,43 @@
+# The whole-rail benches at a 0.2 ns largest step
+
+## Question
+
+The kit notes' finding that ripple moved by 17 to 31 % between a 0.1 and a 0.2 ns largest step was
+made while the comparator could decide two or three times within 20 ns of an edge. Would 0.2 ns
+hold every whole-rail figure within a tenth of its margin, with no run stopping, once the
+comparator decides once? It would save about a third of those benches' CPU.
+
+## Runs
+
+Each whole-rail bench at each corner at 0.1 ns and at 0.2 ns (`signoff sim ... --samples 0`,
+2026-12-25, both sets side by side on the 8-core machine), with the steered comparator of the
+attempt in the notes on the chatter at a burst's start, which does not stand in cells/ yet.
+
+| bench, figure | typical 0.1 / 0.2 ns | slow 0.1 / 0.2 ns | fast 0.1 / 0.2 ns | a tenth of the margin |
+|---|---|---|---|---|
+| top_reg, mean VOUT | 2.9760 / 2.9758 V | 3.0080 / 3.0077 V | 2.9528 / 2.9530 V | 21 mV |
+| top_reg, ripple | 52.59 / 52.61 mV | 57.11 / 56.67 mV | 35.97 / 36.23 mV | 6.3 mV |
+| top_reg, supply current | 99.8 / 100.3 uA | 82.1 / 82.3 uA | 124.0 / 125.2 uA | 7.5 uA |
+| startup, settling | 4.785 / 4.785 us | 5.188 / 5.187 us | 4.735 / 4.735 us | 0.48 us |
+| stress, hv | 3.072 / 3.070 V | 3.145 / 3.139 V | 3.151 / 3.151 V | 15 mV |
+| stress, lv | 1.585 / 1.583 V | 1.288 / 1.314 V | 1.886 / 1.891 V (over its row, see below) | 6.5 to 36 mV |
+| trim, trimmed mean | 2.9985 / 2.9984 V | 3.0338 / 3.0334 V | 2.9915 / 2.9916 V | 2.6 mV |
+| trim, trimmed ripple | 25.7 / 25.7 mV | 51.0 / 50.9 mV | 30.4 / 30.4 mV | 6.9 mV |
+| eff, efficiency | stopped at both | 37.71 / 37.58 % | 22.27 / 22.14 % | 0.43 % |
+| model | stopped at both | stopped at both | finished / stopped (pump deck, 0.18 us) | |
+
+Every figure that both steps gave moved by less than a tenth of its margin. The efficiency bench
+at typical and the model bench stopped at both steps (notes on the steered comparator's stops),
+and the model's pump deck stopped at 0.2 ns at fast. The lv figure at fast was over its row at
+both steps, from the comparator's node hd at a shutdown (since mended in the attempt). The run
+folders' first to last file, with the machine full: startup 654 to 1003 s at 0.1 ns against 398
+to 604 s at 0.2 ns, stress 1002 to 1162 s against 577 to 677 s, top_reg 402 to 455 s against 273
+to 322 s.
+
+## Result
+
+Not adopted: the runs carry a comparator that is not the landed one, the model bench stopped at
+0.2 ns, and the efficiency bench was not measured at typical at either step. With the landed
+comparator, which still decides twice at fast, the kit notes' finding stands. The comparison is to
+be made again with the comparator that lands; top_reg, startup, stress and trim would then take
+0.2 ns where it holds.
