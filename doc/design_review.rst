@@ -299,8 +299,9 @@ that covers it. Figures are from the runs named in the README's results.
        held, out rose, fell 8 to 14 ns later and rose again in samples 1 and 2 at typical; 7 of
        8 samples at fast decided two or three times at the rail's rate. Bench runs of
        2026-12-25 on the landed comparator: cmp's shortest low time 9.1 ns (top_reg) and 11.4
-       ns (efficiency bench) at fast and 22.6 ns (efficiency bench) at typical, against at
-       least 169 ns for whole cycles; comp_edge 3 edges at fast, nominal and in 7 of 8 samples.
+       ns (efficiency bench) at fast and 22.6 ns (efficiency bench) at typical; in the CI run the
+       trim bench's regulations gave 10.8 ns at fast and 14.7 ns in sample 1, against at least
+       144 ns for whole cycles; comp_edge 3 edges at fast, nominal and in 7 of 8 samples.
      - high
      - Open. The benches that show it stand: comp_edge (each threshold crossed both ways at the
        rail's rate and on a slow tail, edges counted 500 ns from the first) and cmp_min_gap_ns on

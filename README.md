@@ -57,14 +57,13 @@ doc/datasheet.md, the design review table doc/design_review.rst.
 ## Results
 
 The pump core is its extracted netlist (capacitance only) wherever it appears; the other blocks
-are schematics with estimated wire loads. "CI run" is the .ci/run of 2026-12-25 14:04 on a clean
-clone of commit ec9536d, with an empty HOME: signoff/adaptrail.toml and signoff/ar_pump.toml both
+are schematics with estimated wire loads. "CI run" is the .ci/run of 2026-12-25 21:24 on a clean
+clone of commit 4e43e2c, with an empty HOME: signoff/adaptrail.toml and signoff/ar_pump.toml both
 ended SIGNOFF PASS (32 of 32 spec items and both faults in adaptrail; DRC, LVS, extraction, 3 of 3
-spec items and both faults in ar_pump), in 2259 s of wall time and 15,436 CPU s. The commits after
-it change documents, notes and a comment in the divider, and fold the trim bench's two retry
-loops into one function (`signoff sim signoff/adaptrail.toml trim` at typical afterwards gave the CI run's figures to the
-last digit). Stretch rows gate nothing; the one missed is
-shutdown_current_stretch.
+spec items and both faults in ar_pump), in 2454 s of wall time and 18,490 CPU s. Every figure
+equalled that of the CI run of 14:04 (2259 s, 15,436 CPU s), since no circuit changed: that run's
+figures stand in the table below. The commits after it change documents only. Stretch rows gate
+nothing; the one missed is shutdown_current_stretch.
 
 | row | limit | typ_1p20V_27C | slow_1p08V_m20C | fast_1p32V_85C | run |
 |---|---|---|---|---|---|
@@ -161,8 +160,12 @@ pump capacitor at a quarter of its area in the cell and the layout, which moves 
 
 CI's budget is its CPU: at most 14,400 CPU s in all, so that a 2-core machine finishes inside CI's
 120 minutes, and at most 30 minutes of wall time on 8 cores. .ci/run prints both: the CI run took
-2259 s (37.7 minutes) and 15,436 CPU s (user and system of every process it started), so both
-are missed, by 7 % and 26 %. The sign-off as landed before spent about 27,400 CPU s (notes on CI's
+2454 s (40.9 minutes) and 18,490 CPU s (user and system of every process it started), so both
+are missed, by 28 % and 36 %. The same benches took 2259 s and 15,436 CPU s in the CI run of 14:04
+and 15,483 CPU s in a review run: the stress and start-up runs now start first (RV10), beside the
+pump bench's nine and the trim bench's side-by-side decks, 16 processes on 8 cores, and in this
+run their folders' first to last file took 1343 to 1508 s and 1055 to 1206 s, against 777 to 886 s
+and 514 to 653 s, so the CPU figure carries contention for the cores as well as work. The sign-off as landed before spent about 27,400 CPU s (notes on CI's
 CPU budget, with the three rounds of cuts and what was dropped).
 
 Every whole-rail transient with the pump running uses a 0.1 ns largest step (notes on the
@@ -205,12 +208,15 @@ bench (row hv_rating) starts late and ends the run.
 
 signoff/pending lists every row that is not met (none in the CI run) and the figures that stay
 listed:
-- ci_cpu: CI took 15,436 CPU s against 14,400 and 37.7 minutes against 30 (notes on CI's CPU
-  budget).
+- ci_cpu: CI took 18,490 CPU s against 14,400 and 40.9 minutes against 30 in the CI run (15,436
+  CPU s and 37.7 minutes for the same benches at 14:04; notes on CI's CPU budget). A 0.2 ns step
+  for top_reg, startup, stress and trim held their figures, but was measured on the comparator
+  that did not land (notes on the whole-rail benches at 0.2 ns).
 - comp_burst_chatter: the comparator decides twice at some crossings (review RV9). The benches
   added for it show it on the landed comparator: cmp's shortest low time (cmp_min_gap_ns, printed
   by top_reg, eff and the trim bench's regulations, no row yet) was 9.1 ns in top_reg and 11.4 ns
-  in eff at fast and 22.6 ns in eff at typical, against at least 169 ns for whole cycles, and
+  in eff at fast and 22.6 ns in eff at typical (bench runs), and 10.8 ns at fast and 14.7 ns in
+  sample 1 in the trim bench (CI run), against at least 144 ns for whole cycles, and
   comp_edge (`make bench BENCH=comp_edge`, no row yet) counted 3 edges at the fall at the rail's
   rate at fast, nominal and in 7 of 8 samples (bench runs of 2026-12-25). A comparator with its
   hysteresis current steered between its loads decided once at every crossing but stopped the

@@ -15,7 +15,9 @@ nominal draws unless named):
 - comp_edge: 3 edges after the first edge of the fall at the rail's rate at fast, nominal and in
   samples 1 to 4 and 6 to 8; 3 edges on the slow tail of the fall in samples 4 and 7 at typical.
 - cmp_min_gap: cmp's shortest low time in top_reg's window was 9.1 ns at fast (178 ns at typical,
-  376 ns at slow); in the efficiency bench's window 22.6 ns at typical and 11.4 ns at fast.
+  376 ns at slow); in the efficiency bench's window 22.6 ns at typical and 11.4 ns at fast. In the
+  CI run of 21:24 the trim bench's regulations gave 10.8 ns at fast and 14.7 ns in sample 1, and
+  144 to 382 ns at the other corners and in the other samples.
 
 ## Cause
 
