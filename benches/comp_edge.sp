@@ -114,8 +114,9 @@ set p1 = $curplot
 * ---- transient 2, test low: the lower threshold vlo, located on a ramp of 2 mV/us at vout from
 * a stop state above both thresholds, over the 12 mV above the first edge of the fall at the
 * rail's rate, which lags it; then the run-state threshold vup on the same ramp up, over the 12 mV
-* below the rise's first edge at the rail's rate. vup lies up to 3 mV below vt: the steering of the
-* hysteresis starts before out switches, which test mode holds off. Without both no tails are run.
+* below the rise's first edge at the rail's rate. vup can lie below vt: a comparator whose
+* hysteresis moves before out switches (the steered one in the notes on the chatter at a burst's
+* start, by up to 3 mV) has its run-state threshold there. Without both no tails are run.
 let ts0 = ts[0]
 meas tran te_up when v(out)=$half fall=1 td=$&ts0
 meas tran ve_up find v(vout) at=$&te_up
@@ -146,8 +147,8 @@ set v1 = $&v1
 set v4 = $&v4
 alter vvo dc = $&k0
 alter @vvo[pwl] = [ 0 $&k0 0.1u $&k0 $&v1 $&k1 $&v2 $&k2 $&v3 $&k2 $&v4 $&k3 $&v5 $&k4 ]
-* largest step 2 ns: the comparator regenerates as it crosses, and a Newton step across that
-* diverged at 20 ns (notes on the steered comparator's stops)
+* largest step 2 ns: 20 ns held on the landed comparator, but the steered one regenerates as it
+* crosses and a Newton step across that diverged (notes on the steered comparator's stops)
 tran 20n $&v5 0 2n
 meas tran tr_lo when v(out)=$half rise=1 td=$v1
 meas tran v_lo find v(vout) at=$&tr_lo
@@ -169,9 +170,9 @@ end
 * unique), test low from 50 ns, up to 1.5 mV past vup;
 * then down at 20 mV/us to 3 mV above vlo and at 2 mV/us to 1.5 mV above it, some 2.5 us ahead of
 * the crossing, so that the divider's tail from the move has decayed (after 25 mV at 0.1 V/us,
-* its tap still creeps at 0.1 mV/us 1.5 us later, typical), and down to 1.5 mV below vlo: with
-* the steered comparator the creep's first edge at typical came below vlo + 0.1 mV, where the
-* earlier comparator's came 0.35 to 0.65 mV above vlo
+* its tap still creeps at 0.1 mV/us 1.5 us later, typical), and down to 1.5 mV below vlo: the
+* landed comparator's first edge on this creep came 0.35 to 0.65 mV above vlo, the steered one's
+* below vlo + 0.1 mV
 let n0 = vup - 1.5m
 let n1 = vup + 1.5m
 let m0 = vlo + 3m
