@@ -1,6 +1,10 @@
 ar_comp bench: headroom, thresholds, hysteresis at vout through the divider, test mode, delay, currents, wake
 
 .param vcm=0.6
+* The comparator regenerates through its steering logic once s3 moves, and a Newton step across
+* that edge diverged on the slow ramps (notes on the steered comparator's stops): the ramps below
+* take a 2 ns largest step, with a finer charge tolerance.
+.option chgtol=1e-17
 .param cin=15f cbw={sqrt((1p - cin - 4f)/1.5e-3)}
 
 * ---- xdut: thresholds at the input, delay, currents, wake
@@ -151,7 +155,8 @@ let tq5 = tq4 + 5m/20e3
 let tq6 = tq5 + 6m/2e3
 let tq7 = tq6 + 5m/20e3
 let tq8 = tq7 + 0.3u
-let tq9 = tq8 + 200n
+* test falls as a logic edge, 2 ns
+let tq9 = tq8 + 2n
 let tq10 = tq9 + 0.3u
 let tq11 = tq10 + 5m/20e3
 let tq12 = tq11 + 6m/2e3
@@ -171,7 +176,7 @@ alter @vtest[pwl] = [ 0 $vlogic $&tq8 $vlogic $&tq9 0 ]
 set tq3 = $&tq3
 set tq10 = $&tq10
 set tq13 = $&tq13
-tran 20n $&tend
+tran 20n $&tend 0 2n
 meas tran ta_up when v(out)=$half fall=1
 meas tran ta_dn when v(out)=$half rise=1 td=$tq3
 meas tran tb_up when v(out)=$half fall=1 td=$tq10
@@ -236,15 +241,34 @@ alter ven dc = 0
 alter @ven[pwl] = [ 0 0 50n 0 50.5n $vsup ]
 tran 0.2n 0.12u
 meas tran wake_cs_v max v(xdut.cs) from=45n
-meas tran wake_hb_v max v(xdut.hb) from=45n
+* and the hysteresis stack's: hd and the highest of its inner nodes h1 to h6
+meas tran wake_hd_v max v(xdut.hd) from=45n
+let stack = v(xdut.h1)
+let stack = stack*(stack ge v(xdut.h2)) + v(xdut.h2)*(stack lt v(xdut.h2))
+let stack = stack*(stack ge v(xdut.h3)) + v(xdut.h3)*(stack lt v(xdut.h3))
+let stack = stack*(stack ge v(xdut.h4)) + v(xdut.h4)*(stack lt v(xdut.h4))
+let stack = stack*(stack ge v(xdut.h5)) + v(xdut.h5)*(stack lt v(xdut.h5))
+let stack = stack*(stack ge v(xdut.h6)) + v(xdut.h6)*(stack lt v(xdut.h6))
+meas tran wake_stack_v max stack from=45n
 set wake_cs_v = $&wake_cs_v
-set wake_hb_v = $&wake_hb_v
+set wake_hd_v = $&wake_hd_v
+set wake_stack_v = $&wake_stack_v
 alter ven dc = $vsup
 alter @ven[pwl] = [ 0 $vsup 1 $vsup ]
 
+* xdut held in test mode through xcmp's part, so that its state is unique in xcmp's operating
+* points and sweeps
+alter vtest dc = $vlogic
+alter @vtest[pwl] = [ 0 $vlogic 1 $vlogic ]
+
 * ---- xcmp: thresholds at vout through the divider, codes 0, 16 and 31
-* vt from test-mode sweeps over +-120 mV around vref / ratio, then +-2 mV; the ramps at vout
-* as above, 2 mV/us (0.4 mV/us at the tap), the run-mode falling one over vt - 8 to vt - 34 mV
+* vt from test-mode sweeps over +-300 mV around vref / ratio (offsets in the mismatch draws reach
+* about 25 mV at the tap, 120 mV at vout), then +-2 mV, at each code. The ramps at vout as above,
+* 2 mV/us (0.4 mV/us at the tap), the run-mode falling one over vt - 8 to vt - 34 mV, at code 16
+* only: at the 2 ns step they cost as much as the rest of the bench. The comparator's input draws
+* no dc current, so its two thresholds at the tap are the same at every code, and the hysteresis
+* at vout at codes 0 and 31 is code 16's scaled by the ratio of that code's test-mode threshold
+* at vout to code 16's, each measured at its own code.
 while k < 3
   let code = codes[k]
   let l0 = (code - 2*floor(code/2))*$vsup
@@ -262,8 +286,8 @@ while k < 3
   alter vvo dc = 2.6
   op
   let v0 = v(vref2)*v(vout)/v(tap)
-  let lo = v0 - 0.12
-  let hi = v0 + 0.12
+  let lo = v0 - 0.3
+  let hi = v0 + 0.3
   set lo = $&lo
   set hi = $&hi
   dc vvo $lo $hi 1m
@@ -283,47 +307,47 @@ while k < 3
     let hyst_test_mv = abs($w1 - w2)*1000
     print hyst_test_mv
   end
-    let q0 = $w1 - 12m
-  let q1 = $w1 - 6m
-  let q2 = $w1 + 6m
-  let q3 = $w1 + 12m
-  let q4 = $w1 - 8m
-  let q5 = $w1 - 34m
-    let tq0 = 0.5u
-  let tq1 = tq0 + 6m/20e3
-  let tq2 = tq1 + 12m/2e3
-  let tq3 = tq2 + 6m/20e3
-  let tq4 = tq3 + 0.3u
-  let tq5 = tq4 + 6m/20e3
-  let tq6 = tq5 + 12m/2e3
-  let tq7 = tq6 + 6m/20e3
-  let tq8 = tq7 + 0.3u
-  let tq9 = tq8 + 200n
-  let tq10 = tq9 + 0.5u
-  let tq11 = tq10 + 6m/20e3
-  let tq12 = tq11 + 12m/2e3
-  let tq13 = tq12 + 6m/20e3
-  let tq14 = tq13 + 0.3u
-  let tq15 = tq14 + 20m/20e3
-  let tend = tq15 + 26m/2e3
-  alter vvo dc = $&q0
-  alter @vvo[pwl] = [ 0 $&q0 $&tq0 $&q0 $&tq1 $&q1 $&tq2 $&q2 $&tq3 $&q3 $&tq4 $&q3 $&tq5 $&q2 $&tq6 $&q1 $&tq7 $&q0 $&tq10 $&q0 $&tq11 $&q1 $&tq12 $&q2 $&tq13 $&q3 $&tq14 $&q3 $&tq15 $&q4 $&tend $&q5 ]
-  alter @vtest2[pwl] = [ 0 $vlogic $&tq8 $vlogic $&tq9 0 ]
-  set tq3 = $&tq3
-  set tq10 = $&tq10
-  set tq13 = $&tq13
-  tran 20n $&tend
-  meas tran ta_up when v(cout)=$half fall=1
-  meas tran ta_dn when v(cout)=$half rise=1 td=$tq3
-  meas tran tb_up when v(cout)=$half fall=1 td=$tq10
-  meas tran tb_dn when v(cout)=$half rise=1 td=$tq13
-  meas tran va_up find v(vout) at=$&ta_up
-  meas tran va_dn find v(vout) at=$&ta_dn
-  meas tran vb_up find v(vout) at=$&tb_up
-  meas tran vb_dn find v(vout) at=$&tb_dn
-  let vhi[k] = vb_up - (va_up - $w1)
-  let vlo[k] = vb_dn + ($w1 - va_dn)
   if k = 1
+    let q0 = $w1 - 12m
+    let q1 = $w1 - 6m
+    let q2 = $w1 + 6m
+    let q3 = $w1 + 12m
+    let q4 = $w1 - 8m
+    let q5 = $w1 - 34m
+    let tq0 = 0.5u
+    let tq1 = tq0 + 6m/20e3
+    let tq2 = tq1 + 12m/2e3
+    let tq3 = tq2 + 6m/20e3
+    let tq4 = tq3 + 0.3u
+    let tq5 = tq4 + 6m/20e3
+    let tq6 = tq5 + 12m/2e3
+    let tq7 = tq6 + 6m/20e3
+    let tq8 = tq7 + 0.3u
+    let tq9 = tq8 + 2n
+    let tq10 = tq9 + 0.5u
+    let tq11 = tq10 + 6m/20e3
+    let tq12 = tq11 + 12m/2e3
+    let tq13 = tq12 + 6m/20e3
+    let tq14 = tq13 + 0.3u
+    let tq15 = tq14 + 20m/20e3
+    let tend = tq15 + 26m/2e3
+    alter vvo dc = $&q0
+    alter @vvo[pwl] = [ 0 $&q0 $&tq0 $&q0 $&tq1 $&q1 $&tq2 $&q2 $&tq3 $&q3 $&tq4 $&q3 $&tq5 $&q2 $&tq6 $&q1 $&tq7 $&q0 $&tq10 $&q0 $&tq11 $&q1 $&tq12 $&q2 $&tq13 $&q3 $&tq14 $&q3 $&tq15 $&q4 $&tend $&q5 ]
+    alter @vtest2[pwl] = [ 0 $vlogic $&tq8 $vlogic $&tq9 0 ]
+    set tq3 = $&tq3
+    set tq10 = $&tq10
+    set tq13 = $&tq13
+    tran 20n $&tend 0 2n
+    meas tran ta_up when v(cout)=$half fall=1
+    meas tran ta_dn when v(cout)=$half rise=1 td=$tq3
+    meas tran tb_up when v(cout)=$half fall=1 td=$tq10
+    meas tran tb_dn when v(cout)=$half rise=1 td=$tq13
+    meas tran va_up find v(vout) at=$&ta_up
+    meas tran va_dn find v(vout) at=$&ta_dn
+    meas tran vb_up find v(vout) at=$&tb_up
+    meas tran vb_dn find v(vout) at=$&tb_dn
+    let vhi[k] = vb_up - (va_up - $w1)
+    let vlo[k] = vb_dn + ($w1 - va_dn)
     let test_shift_mv = (va_up - vb_up)*1000
     let hyst_c16_ramp_mv = (vb_up - vb_dn)*1000
     print test_shift_mv hyst_c16_ramp_mv
@@ -333,7 +357,7 @@ end
 alter vtest2 dc = 0
 alter @vtest2[pwl] = [ 0 0 1 0 ]
 
-let hyst = (vhi - vlo)*1000
+let hyst = (vhi[1] - vlo[1])*1000*vt/vt[1]
 let hyst_c0_mv = hyst[0]
 let hyst_c16_mv = hyst[1]
 let hyst_c31_mv = hyst[2]
@@ -373,7 +397,8 @@ echo "i_run_ua = $i_run_ua"
 echo "i_stop_ua = $i_stop_ua"
 echo "i_off_na = $i_off_na"
 echo "wake_cs_v = $wake_cs_v"
-echo "wake_hb_v = $wake_hb_v"
+echo "wake_hd_v = $wake_hd_v"
+echo "wake_stack_v = $wake_stack_v"
 echo "cin_run_ff = $cin_run_ff"
 echo "cin_stop_ff = $cin_stop_ff"
 .endc

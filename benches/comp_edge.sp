@@ -86,8 +86,8 @@ dc vvo $f0 $f1 0.1m
 meas dc w1 when v(out)=$half fall=1
 let vt = w1
 
-* ---- transient 1, test low: up through vt and down through the lower threshold at the rail's
-* rate, each from some 30 mV before it as in a limit cycle, and some 20 mV on past it
+* ---- transient 1, test low from 50 ns: up through vt and down through the lower threshold at the
+* rail's rate, each from some 30 mV before it as in a limit cycle, and some 20 mV on past it
 let l0 = vt - 30m
 let l1 = vt + 20m
 let l2 = vt - 50m
@@ -104,17 +104,22 @@ let ts[1] = t2
 let ta[1] = t2
 let tb[1] = t3
 let te[1] = t4
-alter vtest dc = 0
+* each transient starts from an operating point in test mode, where the steering is held and the
+* state unique, and test falls at 50 ns, before the move: with test low the operating point with
+* the steered comparator failed in one of 24 runs, even where the input lay 30 mV from the nearest
+* threshold (notes on the model bench's comparator operating points)
+alter vtest dc = $vlogic
+alter @vtest[pwl] = [ 0 $vlogic 50n $vlogic 51n 0 ]
 alter vvo dc = $&l0
 alter @vvo[pwl] = [ 0 $&l0 $&t0 $&l0 $&t1 $&l1 $&t2 $&l1 $&t3 $&l2 $&t4 $&l2 ]
 * largest step 1.5 ns: the counts of chattering crossings held at 0.75 ns
 tran 1n $&t4 0 1.5n
 set p1 = $curplot
 
-* ---- transient 2, test low: the lower threshold vlo, located on a ramp of 2 mV/us at vout from
-* a stop state above both thresholds, over the 12 mV above the first edge of the fall at the
-* rail's rate, which lags it; then the run-state threshold vup on the same ramp up, over the 12 mV
-* below the rise's first edge at the rail's rate. vup can lie below vt: a comparator whose
+* ---- transient 2, test low from 50 ns: the lower threshold vlo, located on a ramp of 2 mV/us at
+* vout from a stop state above both thresholds, over the 12 mV above the first edge of the fall at
+* the rail's rate, which lags it; then the run-state threshold vup on the same ramp up, over the
+* 12 mV below the rise's first edge at the rail's rate. vup can lie below vt: a comparator whose
 * hysteresis moves before out switches (the steered one in the notes on the chatter at a burst's
 * start, by up to 3 mV) has its run-state threshold there. Without both no tails are run.
 let ts0 = ts[0]

@@ -17,7 +17,11 @@ Rload vout 0 {rload}
 * the rail starts at 2.95 V; the divider's VOUT discharge, on while en is low, takes it to about
 * 2.67 V before en rises (notes on the benches' head start); at 20 uA the first burst ends near 1.6 us
 .ic v(vout)=2.95
-.tran 1n {tstop} 0 0.1n
+* largest step 0.2 ns: with the comparator that decides once, every figure of this bench moved
+* by under a tenth of its margin between 0.1 and 0.2 ns at each corner, and no run stopped
+* (notes on the whole-rail benches at 0.2 ns); a larger step lets a Newton iterate diverge at
+* an edge (kit notes)
+.tran 1n {tstop} 0 0.2n
 .save v(vout) v(cmp) i(Vin) v(vin_s)
 .csparam vhalf={vdd/2} tstart={tstart} tlate={tlate} tend={tstop*(1-1e-6)} rload={rload}
 

@@ -15,7 +15,11 @@ Xdut vin 0 en test ck ckb vref in trim0 trim1 trim2 trim3 trim4 sar0 sar1 sar2 s
 * 10 uA at 3.0 V; a resistor, so the load does not pull the rail below ground before the wake
 Rload vout 0 300k
 
-.tran 1n {tstop} 0 0.1n
+* largest step 0.2 ns: with the comparator that decides once, every figure of this bench moved
+* by under a tenth of its margin between 0.1 and 0.2 ns at each corner, and no run stopped
+* (notes on the whole-rail benches at 0.2 ns); a larger step lets a Newton iterate diverge at
+* an edge (kit notes)
+.tran 1n {tstop} 0 0.2n
 .save v(vout) v(cmp)
 .csparam vhalf={vdd/2} ten={ten} tramp={ten+tramp} treg={treg} tend={tstop*(1-1e-6)}
 

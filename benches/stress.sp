@@ -18,5 +18,9 @@ Xdut vin 0 en test ck ckb vref in trim0 trim1 trim2 trim3 trim4 sar0 sar1 sar2 s
 Rload vout 0 300k
 
 * ends 0.5 us after the second wake: its largest voltages lie within 0.25 us of it
-.tran 1n 10.5u 0 0.1n
+* largest step 0.2 ns: with the comparator that decides once, every figure of this bench moved
+* by under a tenth of its margin between 0.1 and 0.2 ns at each corner, and no run stopped
+* (notes on the whole-rail benches at 0.2 ns); a larger step lets a Newton iterate diverge at
+* an edge (kit notes)
+.tran 1n 10.5u 0 0.2n
 .end

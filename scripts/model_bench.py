@@ -58,6 +58,8 @@ RATIOS = np.geomspace(2, 200, 41)
 WINDOW = (35e-6, 60e-6)
 
 GMIN_FAILED = re.compile(r"(?i)warning: (dynamic|true) gmin stepping failed")
+SOURCE_FAILED = re.compile(r"(?i)warning: source stepping failed")
+TRAN_OP_DONE = re.compile(r"(?i)transient op finished successfully")
 
 PUMP_NAMES = ["iout1", "iin1", "iout2", "iin2", "irest", "vb2", "b_low", "p_high", "p_low", "cap_density"]
 COMP_NAMES = ["i_comp", "i_div", "tap_v"]
@@ -309,12 +311,27 @@ def rail_deck(vdd, rload=VOUT / I_LOAD):
 
 
 def check_sweep_log(text, log=None):
-    """Errors of a log, except a failed gmin stepping: where the comparator flips in a DC sweep,
-    Newton fails on the fold and ngspice finds the point by source stepping; a point that source
-    stepping can't find stays an error. ngspice's two output streams can share a line."""
+    """Errors of a log, except a failed gmin stepping, and a failed source stepping that ngspice's
+    last fallback, its transient operating point, then finished: where the comparator flips in a
+    DC sweep, Newton fails on the fold and ngspice finds the point by source stepping; at slow the
+    comparator's stop state needed the transient operating point (notes on the model bench's
+    comparator operating points). A failed source stepping not followed by a finished transient
+    operating point, before the next failure, stays an error; so does a failed transient operating
+    point. ngspice's two output streams can share a line."""
+    unfound = None
     for line in text.splitlines():
-        if spicerun.ERROR_LINE.search(GMIN_FAILED.sub("", line)):
+        if TRAN_OP_DONE.search(line):
+            unfound = None
+        rest = GMIN_FAILED.sub("", line)
+        if SOURCE_FAILED.search(rest):
+            if unfound is not None:
+                break
+            unfound = line.strip()
+            rest = SOURCE_FAILED.sub("", rest)
+        if spicerun.ERROR_LINE.search(rest):
             raise SpiceError(f"ngspice: {line.strip()} (see {log})")
+    if unfound is not None:
+        raise SpiceError(f"ngspice: {unfound}, and no transient operating point finished (see {log})")
 
 
 def run(folder, name, title, body, control, temp, header=None, netlist=None, check=spicerun.check_errors):

@@ -75,12 +75,14 @@ WINDOW_FROM = 0.25e-6
 LOWER_STRING = 7 * 116.6e3
 TRIM_STEP = 5.3e3
 # largest step of the regulation transient: a larger one lets a Newton iterate of the kit's PSP
-# model diverge at a comparator or clock edge and the run stop (kit notes, timestep too small)
-MAX_STEP = 0.1e-9
-# a regulation that still stops (two of eight samples did, late in the run) is run again, with
-# the same seed and so the same mismatch draw, at a shorter step, which takes another path
-# through the edge where it stopped, and once more at a shorter one still
-RETRY_STEPS = (0.07e-9, 0.05e-9)
+# model diverge at a comparator or clock edge and the run stop (kit notes, timestep too small);
+# with the comparator that decides once, 0.2 ns held the trimmed mean and ripple within a tenth of
+# their margins of 0.1 ns at each corner (notes on the whole-rail benches at 0.2 ns)
+MAX_STEP = 0.2e-9
+# a regulation that still stops (two of eight samples did at 0.1 ns, late in the run) is run
+# again, with the same seed and so the same mismatch draw, at a shorter step, which takes another
+# path through the edge where it stopped, and once more at a shorter one still
+RETRY_STEPS = (0.1e-9, 0.07e-9)
 # in the search the pump and its doubler are stopped and the deck starts awake, so nothing
 # switches fast but the clock pins and the comparator at its decisions: at typical 2 ns took 173
 # CPU s against 280 s at 0.5 ns, with the same code and sar levels; a search that still stops is

@@ -252,6 +252,22 @@ def test_sweep_log_allows_only_a_recovered_gmin_stepping():
         model_bench.check_sweep_log("Error: no such vector tap_v\n")
 
 
+def test_sweep_log_allows_a_source_stepping_only_where_the_transient_op_finished():
+    found = "Warning: source stepping failed\nNote: Transient op started\nNote: Transient op finished successfully\n"
+    model_bench.check_sweep_log("Warning: Dynamic gmin stepping failed\n" + found)
+    model_bench.check_sweep_log(found + found)
+    # the two streams on one line
+    model_bench.check_sweep_log("OSDI(debug) x: WARNING: V(Warning: source stepping failed\nNote: Transient op finished successfully\n")
+    for text in ("Warning: source stepping failed\nNote: Transient op started\n",
+                 "Warning: source stepping failed\nError: Transient op failed, timestep too small\n",
+                 # the second failure has no finished transient op of its own
+                 found + "Warning: source stepping failed\n",
+                 "Warning: source stepping failed\nWarning: source stepping failed\nNote: Transient op finished successfully\n",
+                 "Note: Transient op finished successfully\nWarning: source stepping failed\n"):
+        with pytest.raises(SpiceError):
+            model_bench.check_sweep_log(text)
+
+
 def bench_inputs(tap_density=200e-9):
     # VMAX 5.5 V, RPMP 60 kohm, alpha_t 0.25 (clock swing 1.34375 V); 3 pF stages with 70 fF on the
     # clock lines;

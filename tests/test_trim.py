@@ -315,7 +315,7 @@ def test_retry_runs_the_code_at_the_corner_and_the_shorter_step():
     assert "alter @vtst[pwl] = [ 0 3.1 2e-08 3.1 4e-08 2.95 1 2.95 ]" in lines
     assert "alter @vtest[pwl] = [ 0 0 1 0 ]" in lines
     assert "option temp=-20" in lines
-    assert "tran 1n 8e-06 0 7e-11" in lines
+    assert "tran 1n 8e-06 0 1e-10" in lines
     assert lines[-1] == f"print {' '.join(trim_bench.WINDOW_NAMES)} > w.txt"
     assert trim_bench.MAX_STEP > trim_bench.RETRY_STEPS[0] > trim_bench.RETRY_STEPS[1]
 

@@ -42,7 +42,7 @@ doc/datasheet.md, the design review table doc/design_review.rst.
 | cells/ar_clkdrv.spice | non-overlapping clock driver, sg13_lv chains behind an sg13_hv header, gating latch, doubled boost supply (cross-coupled sg13_hv doubler) and active-low boost phases on it |
 | cells/ar_pump.spice | four-stage Dickson pump, cap_cmim stages, sg13_hv PMOS switches with switched wells, boost caps, keepers, shutdown bleeds to VOUT |
 | cells/ar_divider.spice | rhigh divider with compensation caps, 32-code tap mux, code select, test-mode offset segment, unburned-pin keepers, VOUT discharge |
-| cells/ar_comp.spice | hysteretic comparator: NMOS input pair in weak inversion, hysteresis from a switched current of bias units (1/20 of the tail), test input, rhigh bias, enable foot |
+| cells/ar_comp.spice | hysteretic comparator: NMOS input pair in weak inversion, hysteresis from a current of bias units (1/35 of the tail) that always flows and is steered between the two loads, test input, rhigh bias, enable foot |
 | cells/ar_lvlshift.spice | cross-coupled sg13_hv level shifter and tapered driver into 2 pF |
 | cells/adaptrail.spice | top level: the five blocks and the 100 pF cap_cmim decap |
 | layout/ar_pump.py | the pump core's layout (build/gds/ar_pump.gds, `make layout`) |

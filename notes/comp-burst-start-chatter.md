@@ -30,15 +30,13 @@ b rose together, and in a mismatched sample that common-mode step carried s2 bac
 trip point. The supply and the mos cap on h3, suspected first, were not the cause (both checked
 on copies of sample 1's deck).
 
-## Attempt: the hysteresis current steered (not landed)
+## Fix: the hysteresis current steered
 
-A comparator whose i_h always flows and is steered was built and measured on the benches (bench
-runs of 2026-12-25, schematic), but does not stand in cells/ar_comp.spice yet: it stopped several
-of the whole-rail benches (notes on the steered comparator's stops). Its design, for the next
-attempt:
+cells/ar_comp.spice now sinks its hysteresis current i_h all the time and steers it, so no node
+of its stack moves at a decision and nothing kicks nb:
 - a stack of seven bias units (1u/4u, gates on nb) from node hd to vs sinks i_h, 1/35 of the
   five-unit tail; i_h / gm then lies either side of the balance point, so the thresholds are
-  2 i_h / gm apart and i_h is about half of the landed one per threshold;
+  2 i_h / gm apart and i_h is about half of the old one per threshold;
 - two switches (sg13_lv_nmos 0.3u/0.13u) from a and from b to hd, gated by ga = out or test (made
   from s3, whose nmos source is lifted to vin in test mode, so no node of the gate floats) and
   gb = not ga;
@@ -49,11 +47,14 @@ attempt:
   shutdown: the cap to vs lifted hd to 1.89 V at fast when vs rose at shutdown (lv rating). To vss
   or vin instead, the cap made the delay at fast 44 ns.
 
-Its figures (comp bench at a 2 ns step, nominal draws): hysteresis at VOUT 11.0 to 13.2 mV at
-slow, 14.2 to 17.0 mV at typical and 17.6 to 21.2 mV at fast over codes 0, 16 and 31; delay at
-2 mV 25.7, 20.4 and 16.5 ns; headroom 99.7 mV and more; test-mode thresholds 0.005 mV apart. The
-run-mode upper threshold lies 1.5 to 2.8 mV below the test-mode one at VOUT, since the steering
-starts as s3 moves. On comp_edge every crossing at the three corners gave one edge; on the
-whole-rail benches cmp's shortest gap was 191.5, 206.0 and 463.5 ns in top_reg (fast, typical,
-slow) and 176.5 and 268.7 ns in the efficiency bench (fast, slow). What it stopped is in the notes
-on the steered comparator's stops.
+Bench runs of 2026-12-25 (schematic, `signoff sim`): the comparator bench gave hysteresis at
+VOUT of 10.98 to 13.18 mV at slow, 14.16 to 17.02 mV at typical and 17.62 to 21.22 mV at fast over
+codes 0, 16 and 31, 13.92 to 17.83 mV over the 8 samples at typical, delay at 2 mV 25.7, 17.5 and
+16.5 ns (slow, typical, fast), headroom 99.7 mV and more, test-mode thresholds 0.002 to 0.005 mV
+apart. comp_edge gave one edge at every crossing, nominal at the three corners and in all 24
+samples (8 at each corner). The efficiency bench at typical gave cmp's shortest gap 121.7 ns at
+0.1 ns and 147.1 ns at 0.2 ns. The run-mode upper threshold lies 1.5 to 2.8 mV below the
+test-mode one at VOUT, since the steering starts as s3 moves. The comparator bench and comp_edge
+needed shorter steps and test-mode starts for it (notes on the steered comparator's stops), and
+the model bench's comparator deck a transient operating point at slow (notes on the model bench's
+comparator operating points). The whole sign-off's figures are in the README's results.

@@ -43,7 +43,7 @@ Each on the eight decks that had stopped (the sign-off's seeds):
 
 ## What was changed, and what is left
 
-These changes went with the steered comparator and stand with it, outside cells/ and the landed
+These changes went with the steered comparator and landed with it in cells/ar_comp.spice and the
 comparator bench:
 - The steering gate lifts its nmos source to vin in test mode instead of breaking it with a second
   series device, so no node of the comparator floats.
@@ -57,7 +57,19 @@ comparator bench:
 - Offsets in the new draws reached about 25 mV at the tap, so the threshold sweeps at VOUT now span
   +-300 mV around the operating point's estimate (sample 8 fell outside +-120 mV at every corner).
 
-Left: the whole-rail stops above. The one at 2.100 us came at an output edge into the clock
-driver, where the kit notes place such divergence, and 0.1 ns did not finish it; the model
-bench's comparator deck needs an operating point that its dc sweep can start from. The steered
-comparator stays out of cells/ until those runs finish at every corner and sample.
+What became of the whole-rail stops, with the comparator as it landed (bench runs of
+2026-12-25, after the tie of hd to vin in shutdown was added):
+- The efficiency bench at typical finished at 0.1 ns (28.51 %) and at 0.2 ns (28.61 %), and the
+  model bench's rail deck at typical and slow finished. The stop at 2.100 us had moved away once
+  the cell changed, so it was a divergence of that one trajectory, not a fixed one; CI's runs are
+  the check that none stops.
+- The model bench's comparator deck at slow: each operating point of its stop state failed gmin
+  and source stepping and was found by ngspice's transient operating point, which the bench now
+  accepts for that point and no other failure (notes on the model bench's comparator operating
+  points).
+- comp_edge: the failed operating point (one of 24 samples, typical sample 1, test low with the
+  input 30 mV below the nearest threshold) was found once the deck started that transient in
+  test mode, where the steering is held, with test falling at 50 ns; both transients that
+  started with test low now start so. The same deck then gave one edge at every crossing in all
+  24 samples and at the three corners.
+- The trim bench's operating points are counted by its wakes figure in the CI run (README).

@@ -11,7 +11,8 @@ comparator decides once? It would save about a third of those benches' CPU.
 
 Each whole-rail bench at each corner at 0.1 ns and at 0.2 ns (`signoff sim ... --samples 0`,
 2026-12-25, both sets side by side on the 8-core machine), with the steered comparator of the
-attempt in the notes on the chatter at a burst's start, which does not stand in cells/ yet.
+notes on the chatter at a burst's start, before its tie of hd to vin in shutdown was added (an
+sg13_hv_pmos whose gate is en, off while the rail runs).
 
 | bench, figure | typical 0.1 / 0.2 ns | slow 0.1 / 0.2 ns | fast 0.1 / 0.2 ns | a tenth of the margin |
 |---|---|---|---|---|
@@ -34,10 +35,15 @@ folders' first to last file, with the machine full: startup 654 to 1003 s at 0.1
 to 604 s at 0.2 ns, stress 1002 to 1162 s against 577 to 677 s, top_reg 402 to 455 s against 273
 to 322 s.
 
+Once the comparator landed with that tie, the efficiency bench at typical ran at both steps
+(bench runs of 2026-12-25): efficiency 28.51 / 28.61 % (a tenth of the margin to the stretch row,
+25 %: 0.35 %), cmp's shortest gap 121.7 / 147.1 ns (row at least 50 ns).
+
 ## Result
 
-Not adopted: the runs carry a comparator that is not the landed one, the model bench stopped at
-0.2 ns, and the efficiency bench was not measured at typical at either step. With the landed
-comparator, which still decides twice at fast, the kit notes' finding stands. The comparison is to
-be made again with the comparator that lands; top_reg, startup, stress and trim would then take
-0.2 ns where it holds.
+Adopted for top_reg, startup, stress, eff and the trim bench's regulations (0.2 ns, with the
+regulation's retries at 0.1 and 0.07 ns): every figure that both steps gave moved by under a tenth
+of its margin and none of these runs stopped at 0.2 ns. The model bench stays at 0.1 ns: its pump
+deck, which holds no comparator, stopped at 0.2 ns at fast. The runs above carried the comparator
+without the shutdown tie, which is off while the rail runs; the CI run with the landed comparator
+at 0.2 ns is compared with the 0.1 ns column in the README's results.
