@@ -54,8 +54,15 @@ rref vrefs vref 10k
 
 xdut vout vind 0 en test tap trim0 trim1 trim2 trim3 trim4 sar0 sar1 sar2 sar3 sar4 ar_divider
 
-* the tap's load: the comparator, with its own load, the clock driver's gating latch
-xcmp vin 0 en test vref tap cmpout ar_comp
+* the tap's load: the comparator, with its own load, the clock driver's gating latch. Its test
+* input is held high, which holds its steering in the run state's position: its input capacitance
+* moves by about 0.05 fF of 15.2 fF between its states (comp bench, cin_run_ff and cin_stop_ff),
+* and its state is unique at each operating point of the bench, where with test low ngspice's
+* operating points failed at slow and typical (CI run of 2026-12-25 23:46; notes on the model
+* bench's comparator operating points)
+vtestc testcs 0 {vlogic}
+rtestc testcs testc 10k
+xcmp vin 0 en testc vref tap cmpout ar_comp
 xln lout cmpout 0 0 sg13_lv_nmos w=0.15u l=0.13u
 xlp lout cmpout vin vin sg13_lv_pmos w=0.15u l=0.13u
 xwl cmpout 0 cparasitic c=2f

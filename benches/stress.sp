@@ -18,9 +18,8 @@ Xdut vin 0 en test ck ckb vref in trim0 trim1 trim2 trim3 trim4 sar0 sar1 sar2 s
 Rload vout 0 300k
 
 * ends 0.5 us after the second wake: its largest voltages lie within 0.25 us of it
-* largest step 0.2 ns: with the comparator that decides once, every figure of this bench moved
-* by under a tenth of its margin between 0.1 and 0.2 ns at each corner, and no run stopped
-* (notes on the whole-rail benches at 0.2 ns); a larger step lets a Newton iterate diverge at
-* an edge (kit notes)
-.tran 1n 10.5u 0 0.2n
+* largest step 0.1 ns (kit notes, simulation stops): at 0.2 ns this bench held its figures in
+* bench runs, but stopped in the CI run of 2026-12-25 23:46 with the landed comparator (notes
+* on the whole-rail benches at 0.2 ns)
+.tran 1n 10.5u 0 0.1n
 .end

@@ -20,11 +20,10 @@ Rload vout 0 300k
 * the rail starts at 2.95 V; the divider's VOUT discharge, on while en is low, takes it to about
 * 2.67 V before en rises (notes on the benches' head start), so the first burst is a long one
 .ic v(vout)=2.95
-* largest step 0.2 ns: with the comparator that decides once, every figure of this bench moved
-* by under a tenth of its margin between 0.1 and 0.2 ns at each corner, and no run stopped
-* (notes on the whole-rail benches at 0.2 ns); a larger step lets a Newton iterate diverge at
-* an edge (kit notes)
-.tran 1n {tstop} 0 0.2n
+* largest step 0.1 ns (kit notes, simulation stops): at 0.2 ns this bench held its figures in
+* bench runs, but stopped in the CI run of 2026-12-25 23:46 with the landed comparator (notes
+* on the whole-rail benches at 0.2 ns)
+.tran 1n {tstop} 0 0.1n
 .save v(vout) v(cmp) i(Vin)
 
 .csparam vhalf={vdd/2} tstart={tstart} tlate={tlate} tend={tstop*(1-1e-6)}

@@ -51,3 +51,25 @@ thresholds. Every row was met; the study configuration holds the comparator's ow
 The hysteresis follows the absolute temperature (U_T) and the code, as the plan's budget expects:
 the smallest figure is at fast and cold, the largest at hot. No crossing was added as a row.
 
+
+## The comparator with its hysteresis current steered
+
+The comparator changed again (its hysteresis current, 1/35 of the tail, always flows and is
+steered between the two loads, so that it decides once at a crossing; notes on the chatter at a
+burst's start), and its bench now ramps only code 16 at a 2 ns step and scales the hysteresis at
+codes 0 and 31 by their measured test-mode thresholds. `make crossings` ran the whole study again
+on 2026-12-25 from 23:28 (`signoff run study/crossings.toml -j 4`, working tree of commit
+7b43851): SIGNOFF PASS, 9 of 9 rows met. The pump current and the level-shifter delay equal the
+table at the top to the digits shown there, and the trim span the section above (-8.62 to
+-8.72 %, +9.69 to +9.84 %).
+
+| row | limit | slow hot | fast cold | fast hot | res wcs, cap bcs | res bcs, cap wcs |
+|---|---|---|---|---|---|---|
+| hysteresis at VOUT, code 0 / 16 / 31 (mV) | 10 to 25 (own rows) | 16.5 / 18.0 / 19.8 | 11.8 / 13.0 / 14.2 | 17.0 / 18.7 / 20.5 | 13.8 / 15.1 / 16.6 | 14.7 / 16.1 / 17.7 |
+| comparator delay, 2 mV beyond a threshold | at most 30 ns (own row) | 23.2 | 16.2 | 18.5 | 19.5 | 15.8 |
+| test-mode thresholds apart | at most 1 mV (own row) | 0.003 | 0.003 | 0.002 | 0.002 | 0.003 |
+| comp_headroom | at least 0 mV | 115.1 | 189.9 | 99.7 | 221.1 | 190.2 |
+
+The smallest hysteresis is again at fast and cold (11.8 mV at code 0), the largest at hot
+(20.5 mV at code 31). The delay is longest at slow and hot (23.2 ns against the 30 ns budget).
+No crossing was added as a row.

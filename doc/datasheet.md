@@ -3,8 +3,9 @@
 adaptrail regulates a 3.0 V gate-drive rail from the 1.2 V core supply of IHP SG13G2. A four-stage
 Dickson pump with gate-boosted sg13_hv PMOS transfer switches runs in bursts of whole 20 MHz clock
 cycles, gated by a hysteretic comparator that watches a trimmed rhigh divider against the 0.6 V
-reference. The comparator's hysteresis is a switched current, a twentieth of its tail current,
-so it is set by a ratio of matched bias units and the absolute temperature. One level shifter
+reference. The comparator's hysteresis is a current of 1/35 of its tail, which always flows and is
+steered between its two loads, so it is set by a ratio of matched bias units and the absolute
+temperature, and is there at the comparator's own edge: it decides once at each crossing. One level shifter
 drives a 2 pF electrode-switch gate from the rail. The production trim uses the regulation
 comparator itself, so the comparator's offset and the divider's error are trimmed out together.
 

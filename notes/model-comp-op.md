@@ -31,3 +31,20 @@ finished, for that point, and still refuses a failed transient operating point, 
 without one, and every other error (tests/test_model.py). The transient operating point is a dc
 solution reached by ramping the sources with the capacitors in place; the deck's sweeps are then
 checked as before (one crossing each, the right way). The comparator was not changed for it.
+
+## The same failure in other benches, and what each does
+
+The CI run of 2026-12-25 23:46 (clean clone of 7b43851) showed it beyond the model bench:
+- The divider bench (32 operating points of its code loop at VOUT 3.0 V, then its transients, the
+  comparator on the tap as its load, test low) failed ngspice's transient operating point once at
+  typical and six times at slow. The bench now holds the comparator's own test input high (its input capacitance moves by
+  about 0.05 fF of 15.2 fF between its states, and test mode holds the run state's steering), and
+  then ran at the three corners (bench runs of 2026-12-26).
+- The trim bench's two regulation decks start from the rail's operating point with test low and
+  the tester above the threshold (the comparator's stop state); the bench probes each deck for
+  1 ns and wakes it from VIN = 0 where the probe shows trouble. Its wakes figure was 2 in eight of
+  the eleven runs, 3 in samples 1 and 5 (the search deck, which starts in test mode, woke there
+  too) and 0 in sample 7. A wake costs CPU but no figure. So, against the review's question, with
+  nothing of the comparator floating the trim bench's decks found their operating points less
+  often, not more (8 of 11 runs woke one or two decks with the comparator before).
+- comp_edge starts each transient in test mode (notes on the steered comparator's stops).

@@ -39,11 +39,28 @@ Once the comparator landed with that tie, the efficiency bench at typical ran at
 (bench runs of 2026-12-25): efficiency 28.51 / 28.61 % (a tenth of the margin to the stretch row,
 25 %: 0.35 %), cmp's shortest gap 121.7 / 147.1 ns (row at least 50 ns).
 
+## In CI
+
+The CI run of 2026-12-25 23:46 (clean clone of 7b43851, the landed comparator) ran top_reg,
+startup, stress, eff and the trim bench's regulations at 0.2 ns:
+- top_reg at typical stopped at 2.7497 us ("timestep too small"), and the stress bench at fast at
+  6.117 us. Both had finished at 0.2 ns in the bench runs above, on the comparator without the
+  shutdown tie: a step that finishes one trajectory is no proof for another (kit notes).
+- The trim bench's regulations stopped at 0.2 ns in 3 of the 8 samples and ran again at a shorter
+  step, as the bench does for any stop (its regulation_retries: 1, 1 and 2); none stopped at the
+  corners.
+- Against the 0.1 ns column above: startup 4.785 / 5.187 / 4.735 us (typical, slow, fast), equal
+  to three digits; trimmed mean 2.9984 / 3.0334 / 2.9895 V (fast moved 2.0 mV, a tenth of the
+  margin is 2.6 mV); trimmed ripple 25.7 / 50.9 / 30.7 mV; efficiency 28.61 / 37.57 / 22.17 %
+  (typical against 28.51 % at 0.1 ns in the bench run above).
+
 ## Result
 
-Adopted for top_reg, startup, stress, eff and the trim bench's regulations (0.2 ns, with the
-regulation's retries at 0.1 and 0.07 ns): every figure that both steps gave moved by under a tenth
-of its margin and none of these runs stopped at 0.2 ns. The model bench stays at 0.1 ns: its pump
-deck, which holds no comparator, stopped at 0.2 ns at fast. The runs above carried the comparator
-without the shutdown tie, which is off while the rail runs; the CI run with the landed comparator
-at 0.2 ns is compared with the 0.1 ns column in the README's results.
+top_reg and the stress bench stay at 0.1 ns, since each stopped at 0.2 ns in CI. startup and eff
+take 0.2 ns: their figures held within a tenth of their margins at every corner, and none of their
+runs stopped at 0.2 ns, in the bench runs or in CI. The trim bench's regulations take 0.2 ns with
+their retries at 0.1 and 0.07 ns: a regulation that stops is run again at the shorter step, so no
+figure comes from a stopped run. An estimate, not a measurement: a run at 0.2 ns took 0.58 to
+0.71 of its wall at 0.1 ns in the bench runs above (top_reg, startup, stress), so 22 regulations at
+0.2 ns and four retries at 0.1 ns cost about 0.75 to 0.9 of 22 regulations at 0.1 ns. The model
+bench stays at 0.1 ns: its pump deck, which holds no comparator, stopped at 0.2 ns at fast.
