@@ -285,13 +285,15 @@ that covers it. Figures are from the runs named in the README's results.
      - comp bench: hysteresis at codes 0, 16 and 31 at every corner and in 8 samples, own row
        comp_delay; crossings study (doc/crossings.md)
    * - HY2
-     - Found by the trim bench in the CI run: in mismatch sample 1 cmp falls about 20 ns after
-       each rise at a burst's start, while the tap falls, and rises again about 10 ns later, so
-       its trimmed window closed after 32 ns with 3.6 mV peak to peak.
+     - Found by the trim bench in the CI run of 2026-12-25 14:04: in mismatch sample 1 cmp
+       falls about 20 ns after each rise at a burst's start, while the tap falls, and rises again
+       about 10 ns later, so its trimmed window closed after 32 ns with 3.6 mV peak to peak.
      - medium
-     - Open. The cause is RV9's: the comparator's own edge, neither the mos cap on the stack's
-       node h3 nor the supply (copies of the deck).
-     - as RV9
+     - Closed with RV9: the cause was the comparator's own edge, neither the mos cap on the
+       stack's node h3 nor the supply (copies of the deck). With the steered hysteresis current
+       sample 1's trimmed window is a whole limit cycle: 46.2 mV peak to peak, cmp's shortest gap
+       229.9 ns (CI run).
+     - own rows ripple_mismatch and cmp_min_gap_mismatch (trim bench, 8 samples)
    * - RV9
      - The comparator decides twice. Its hysteresis current, switched at the foot of its stack,
        reaches node a about 50 ns after the edge that should set it, and the edge kicks nb, so
@@ -299,20 +301,24 @@ that covers it. Figures are from the runs named in the README's results.
        held, out rose, fell 8 to 14 ns later and rose again in samples 1 and 2 at typical; 7 of
        8 samples at fast decided two or three times at the rail's rate. Bench runs of
        2026-12-25 on the landed comparator: cmp's shortest low time 9.1 ns (top_reg) and 11.4
-       ns (efficiency bench) at fast and 22.6 ns (efficiency bench) at typical; in the CI run the
-       trim bench's regulations gave 10.8 ns at fast and 14.7 ns in sample 1, against at least
-       144 ns for whole cycles; comp_edge 3 edges at fast, nominal and in 7 of 8 samples.
+       ns (efficiency bench) at fast and 22.6 ns (efficiency bench) at typical; in the CI run of
+       2026-12-25 21:24 the trim bench's regulations gave 10.8 ns at fast and 14.7 ns in sample
+       1, against at least 144 ns for whole cycles; comp_edge 3 edges at fast, nominal and in 7
+       of 8 samples.
      - high
-     - Open. The benches that show it stand: comp_edge (each threshold crossed both ways at the
-       rail's rate and on a slow tail, edges counted 500 ns from the first) and cmp_min_gap_ns on
-       top_reg, the efficiency bench and the trim bench's two regulations. A comparator with the
-       current steered between a and b (no node of the stack moves) decided once at every
-       crossing, but stopped the efficiency and model benches, so it is not landed (notes on the
-       chatter at a burst's start and on the steered comparator's stops). The rows
-       comp_single_edge, comp_single_edge_mismatch, cmp_min_gap and cmp_min_gap_mismatch come
-       with it.
-     - signoff/pending comp_burst_chatter; comp_edge bench and cmp_min_gap_ns (printed, no row
-       yet)
+     - Closed. The hysteresis current (seven bias units in series, 1/35 of the tail) always flows
+       and is steered between a and b by a switch pair, so no node of its stack moves at a
+       decision and nb is not kicked; 0.3 fF of wire beside each switch's other phase cancels the
+       switches' gate kick, a mos cap holds hd through the break, and hd is tied to vin in
+       shutdown (notes on the chatter at a burst's start). CI run: one edge at every crossing,
+       nominal at the three corners and in all 24 samples (8 at each corner); cmp's shortest gap
+       at least 147.1 ns (efficiency bench, typical) over every whole-rail window. The comparator
+       bench and comp_edge ramp through the thresholds at a 2 ns step and take their operating
+       points in test mode where they can, since the steered comparator regenerates at its edge
+       (notes on the steered comparator's stops).
+     - own rows comp_single_edge and comp_single_edge_mismatch (comp_edge, every corner, 8
+       samples at each), cmp_min_gap (top_reg), cmp_min_gap_eff, cmp_min_gap_trim and
+       cmp_min_gap_mismatch (trim bench)
    * - RV10
      - CI's wall was set by the order of the rows: the sign-off starts runs eight at a time in
        the rows' order, and the stress runs started 30 minutes in.
