@@ -36,8 +36,12 @@ rref vrefs vref 10k
 
 xdut vout vin 0 en test tap trim0 trim1 trim2 trim3 trim4 sar0 sar1 sar2 sar3 sar4 ar_divider
 
-* the tap's load: the comparator, with its own load, the clock driver's gating latch
-xcmp vin 0 en test vref tap cmpout ar_comp
+* the tap's load: the comparator, with its own load, the clock driver's gating latch. Its test
+* input is held high, as in the divider bench: the operating point with test low failed at slow
+* (make plots of 2026-12-26), and its input capacitance barely moves with its state
+vtestc testcs 0 {vdd}
+rtestc testcs testc 10k
+xcmp vin 0 en testc vref tap cmpout ar_comp
 xln lout cmpout 0 0 sg13_lv_nmos w=0.15u l=0.13u
 xlp lout cmpout vin vin sg13_lv_pmos w=0.15u l=0.13u
 xwl cmpout 0 cparasitic c=2f

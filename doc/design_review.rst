@@ -329,10 +329,13 @@ that covers it. Figures are from the runs named in the README's results.
    * - RV11
      - CI's CPU stays over budget: 15,483 CPU s in the review's clean-clone run against 14,400.
      - medium
-     - Open: a 0.2 ns step held every figure of top_reg, startup, stress and trim within a tenth
-       of its margin, but was measured with the steered comparator, and the model bench stopped
-       at it (notes on the whole-rail benches at 0.2 ns). No whole-rail run was added.
-     - .ci/run's printed CPU; signoff/pending ci_cpu
+     - Open, and further over: the CI run took 23,705 CPU s and 3042 s. The repair added no
+       whole-rail run, but comp_edge's 27 runs, the comparator bench's 2 ns ramps and trim
+       regulation decks woken from VIN = 0 (the steered comparator's stop-state operating point)
+       cost more than the 0.2 ns step saved on startup, eff and the trim regulations; top_reg and
+       stress stopped at 0.2 ns in CI and stay at 0.1 ns (notes on the whole-rail benches at
+       0.2 ns, and on CI's CPU budget).
+     - .ci/run's printed CPU; signoff/pending ci_cpu; the README's table of each bench's runs
    * - Q1
      - A soft-start at half the natural peak leaves no room for the 10 us start-up, and a
        half-rate clock fails both rows.

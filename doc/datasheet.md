@@ -47,45 +47,59 @@ Min and max are the lowest and highest figure over the three sign-off corners (t
 slow_1p08V_m20C: ss, 1.08 V, -20 C; fast_1p32V_85C: ff, 1.32 V, 85 C), typ is the typical corner's;
 a row that the specification names at one corner has that figure alone. Source: "rail" is the whole
 circuit at transistor level with the pump core extracted and the other blocks schematic; "schematic"
-is a block bench; "model" is the Python model. Run: CI is the .ci/run of 2026-12-25 14:04 on a
-clean clone of commit ec9536d (both configurations SIGNOFF PASS).
+is a block bench; "model" is the Python model. Run: CI is the .ci/run of 2026-12-26 00:53 on a clean
+clone of commit 3f2dc2a (both configurations SIGNOFF PASS), with the comparator whose hysteresis
+current is steered.
 
 | parameter | conditions | min | typ | max | unit | limit | source | run |
 |---|---|---|---|---|---|---|---|---|
-| VOUT, code 16 | 10 uA, mean over whole limit cycles | 2.968 | 2.985 | 3.009 | V | 2.76 to 3.24 | rail | CI |
-| VOUT after trim | 10 uA, one whole limit cycle, found code | 2.977 | 2.996 | 3.013 | V | 2.94 to 3.06 | rail | CI |
-| VOUT after trim, 8 mismatch samples | typical, 10 uA | 2.991 | | 3.008 | V | 2.94 to 3.06 | rail | CI |
-| untrimmed error at code 16 | 10 uA, offset included | -1.56 | -0.70 | +0.05 | % | reported | rail | CI |
-| untrimmed error, 8 mismatch samples | typical, 10 uA | -3.77 | | +1.25 | % | reported | rail | CI |
-| ripple, peak to peak | 10 uA, driver static, code 16 | 49.7 | 49.7 | 57.1 | mV | at most 120 | rail | CI |
-| ripple after trim, 8 mismatch samples | typical, 10 uA, found code | 24.9 | | 46.5 | mV | at most 120 (own row) | rail | CI, samples 2 to 8 (sample 1: no limit cycle, see below) |
-| supply current | 10 uA | | 100.7 | | uA | at most 200 | rail | CI |
-| efficiency | 20 uA | 21.8 | 28.4 | 37.9 | % | at least 18 (25 at typical, stretch) | rail | CI |
+| VOUT, code 16 | 10 uA, mean over whole limit cycles | 2.953 | 2.976 | 3.008 | V | 2.76 to 3.24 | rail | CI |
+| VOUT after trim | 10 uA, one whole limit cycle, found code | 2.990 | 2.998 | 3.033 | V | 2.94 to 3.06 | rail | CI |
+| VOUT after trim, 8 mismatch samples | typical, 10 uA | 2.997 | | 3.021 | V | 2.94 to 3.06 | rail | CI |
+| untrimmed error at code 16 | 10 uA, offset included | -1.47 | -0.66 | +0.60 | % | reported | rail | CI |
+| untrimmed error, 8 mismatch samples | typical, 10 uA | -4.63 | | +1.31 | % | reported | rail | CI |
+| ripple, peak to peak | 10 uA, driver static, code 16 | 36.0 | 52.6 | 57.2 | mV | at most 120 | rail | CI |
+| ripple after trim, 8 mismatch samples | typical, 10 uA, found code | 25.5 | | 50.0 | mV | at most 120 (own row) | rail | CI |
+| supply current | 10 uA | | 99.8 | | uA | at most 200 | rail | CI |
+| efficiency | 20 uA | 22.2 | 28.6 | 37.6 | % | at least 18 (25 at typical, stretch) | rail | CI |
 | efficiency, model | 20 uA | 24.0 | 28.3 | 32.6 | % | within 15 % of the rail | model | CI |
-| start-up, en to VOUT within 2 % | 10 uA, VIN 1.08 V | 4.79 | 4.80 | 5.19 | us | at most 10 | rail | CI |
-| shutdown current | fast_1p32V_85C, trim logic unpowered | | | 68.1 | nA | at most 100 (20, stretch: missed) | rail | CI |
+| start-up, en to VOUT within 2 % | 10 uA, VIN 1.08 V | 4.74 | 4.78 | 5.19 | us | at most 10 | rail | CI |
+| shutdown current | fast_1p32V_85C, trim logic unpowered | | | 68.2 | nA | at most 100 (20, stretch: missed) | rail | CI |
 | pump current into 3.0 V | VOUT held, clock running | 48.6 | 56.8 | 61.9 | uA | at least 35 (own row) | extracted core, schematic driver | CI |
 | reverse current | burst gap, VOUT held at 3.0 V | 0.04 | 0.74 | 4.8 | nA | at most 100 (own row) | extracted core | CI |
 | trim span, code 0 | VOUT forced | -8.71 | -8.65 | -8.62 | % | at most -8 | schematic | CI |
 | trim span, code 31 | VOUT forced | 9.70 | 9.75 | 9.82 | % | at least +8 | schematic | CI |
 | trim step, of the divider ratio | each code | 0.58 | | 0.60 | % | | schematic | CI |
 | test-mode tap offset | test = 1, codes 5 and 26 | 0.49 | 0.53 | 0.57 | % | | schematic | divider bench, typical |
-| unburned pins (code 0) | | -8.71 | -8.65 | -8.62 | % | at most -8 (own row) | schematic | CI |
+| unburned pins (code 0) | | -8.71 | -8.67 | -8.62 | % | at most -8 (own row) | schematic | CI |
 | level-shifter delay | 1.2 V logic to drv, 2 pF, worst edge | 3.25 | 3.70 | 5.59 | ns | at most 20 | schematic | CI |
-| comparator headroom | 0.6 V common mode, VIN 1.08 V | 97 | 150 | 163 | mV | at least 0 | schematic | CI |
-| comparator hysteresis at VOUT | codes 0, 16 and 31 | 11.9 | 14.4 to 17.2 | 21.3 | mV | 10 to 25 (own rows) | schematic, with the divider | CI |
-| comparator hysteresis at VOUT, 8 mismatch samples | typical, codes 0, 16 and 31 | 12.8 | | 19.5 | mV | 10 to 25 (own rows) | schematic, with the divider | CI |
-| comparator delay | 2 mV beyond either threshold | 12.0 | 15.5 | 24.5 | ns | at most 30 (own row) | schematic | CI |
-| comparator thresholds apart in test mode | code 16, at VOUT | 0.000 | 0.003 | 0.003 | mV | at most 1 (own row) | schematic, with the divider | CI |
-| sg13_hv, largest terminal voltage | start-up, shutdown, second wake | 3.06 | 3.06 | 3.15 | V | at most 3.3 | rail | CI |
-| sg13_lv, largest terminal voltage | as above | 1.32 | 1.47 | 1.53 | V | at most 1.65 (own row) | rail | CI |
-| cap_cmim, largest voltage | as above | 3.03 | 3.06 | 3.07 | V | at most 15 | rail | CI |
+| comparator headroom | 0.6 V common mode, VIN 1.08 V | 100 | 152 | 164 | mV | at least 0 | schematic | CI |
+| comparator hysteresis at VOUT | codes 0, 16 and 31 | 11.0 | 14.2 to 17.0 | 21.2 | mV | 10 to 25 (own rows) | schematic, with the divider | CI |
+| comparator hysteresis at VOUT, 8 mismatch samples | typical, codes 0, 16 and 31 | 13.9 | | 17.8 | mV | 10 to 25 (own rows) | schematic, with the divider | CI |
+| comparator delay | 2 mV beyond either threshold | 16.5 | 17.5 | 25.7 | ns | at most 30 (own row) | schematic | CI |
+| comparator thresholds apart in test mode | code 16, at VOUT | 0.002 | 0.003 | 0.005 | mV | at most 1 (own row) | schematic, with the divider | CI |
+| comparator edges after a threshold crossing | code 16, each threshold both ways, at the rail's rate and on the divider's slow tail, 500 ns | 1 | 1 | 1 | edges | exactly 1 (own row) | schematic, with the divider | CI |
+| comparator edges after a crossing, 8 mismatch samples at each corner | as above | 1 | | 1 | edges | exactly 1 (own row) | schematic, with the divider | CI |
+| cmp's shortest low time in a regulation window | the smallest over top_reg and the trim bench's regulations (10 uA) and the eff bench (20 uA) | 147.1 | 147.1 | 259.4 | ns | at least 50 (own rows) | rail | CI |
+| sg13_hv, largest terminal voltage | start-up, shutdown, second wake | 3.07 | 3.07 | 3.15 | V | at most 3.3 | rail | CI |
+| sg13_lv, largest terminal voltage | as above | 1.37 | 1.47 | 1.54 | V | at most 1.65 (own row) | rail | CI |
+| cap_cmim, largest voltage | as above | 3.03 | 3.04 | 3.07 | V | at most 15 | rail | CI |
 
 The comparator's hysteresis at VOUT is the figure at its input times the divider's ratio (4.57 at
-code 0, 5.00 at code 16, 5.49 at code 31); at the input it is about 3.2 mV at typical. It follows
+code 0, 5.00 at code 16, 5.49 at code 31); at the input it is about 3.0 mV at typical. It follows
 the absolute temperature, so it is smallest at slow and cold and largest at fast and hot. The
-largest, 21.3 mV at code 31 at fast, lies 1.9 mV above the code 16 figure that the fast corner's
-ripple (57.1 mV) includes.
+largest, 21.2 mV at code 31 at fast, lies 1.9 mV above the code 16 figure that the fast corner's
+ripple (36.0 mV) includes. The comparator bench ramps code 16 and scales its hysteresis to codes 0
+and 31 by the ratio of their test-mode thresholds at VOUT: its input draws no dc current, so its
+thresholds at the tap are the same at every code.
+
+The comparator decides once at each crossing: its hysteresis current always flows and is only
+steered between its two loads, so it is there at the comparator's own edge. comp_edge crosses each
+threshold both ways at the rail's rate (0.1 V/us at VOUT) and on the divider's slow tail (the tap
+creeping at under 0.1 mV/us) and counts out's edges in the 500 ns after the first. In test mode
+the steering is held in the run state's position; in run mode the steering starts to move as the
+gate stage does, so the run-state threshold lies 1.6 to 2.8 mV below the test-mode one at VOUT
+(comp bench, code 16), a term of the residual error after trim below.
 
 ## Trim
 
@@ -130,17 +144,21 @@ corner. After trim, the regulated mean differs from 3.00 V by these parts, each 
 |---|---|---|
 | truncation: the found code's test-mode threshold lies up to one step below 3.00 V | 0 to 0.60 % (0.30 % on average) | low |
 | test-mode tap offset: the regulation threshold lies that much above the test-mode one | 0.49 to 0.57 % (0.53 % at typical) | high |
-| half the hysteresis: the mean lies between the thresholds | 0.20 to 0.36 % at the corners over codes 0 to 31 (11.9 to 21.3 mV, comp bench); 0.21 to 0.31 % in its eight mismatch samples (12.6 to 18.4 mV) | low |
+| half the hysteresis: the mean lies between the thresholds | 0.18 to 0.35 % at the corners over codes 0 to 31 (11.0 to 21.2 mV, comp bench); 0.23 to 0.30 % in its eight mismatch samples (13.9 to 17.8 mV) | low |
+| steering: the run-state threshold lies below the test-mode one (comp bench, code 16) | 0.05 to 0.09 % (1.6 to 2.8 mV) | low |
 | tap residual of the three-code approach (near-threshold decisions, one code) | 0 to 0.60 % in those parts | low |
-| overshoot: the pump runs whole clock cycles after cmp falls (comparator delay 12 to 25 ns) | included in the measured means | high |
-| comparator noise, 3 sigma (model bench, estimate) | 0.12 % (1.24 to 1.25 mV rms at VOUT) | either |
+| overshoot: the pump runs whole clock cycles after cmp falls (comparator delay 16.5 to 25.7 ns) | included in the measured means | high |
+| comparator noise, 3 sigma (model bench, estimate) | 0.13 % (1.25 to 1.27 mV rms at VOUT) | either |
 | one limit cycle against the next (each burst holds whole clock cycles) | about 0.3 % (two windows at typical, notes on the trim bench's CPU) | either |
 
 The offset is half a step plus half the hysteresis, so the terms of the two signs cancel on
-average. The measured trimmed means lie -0.77 % to +0.42 % from 3.00 V at the corners and -0.29 %
-to +0.27 % over the eight mismatch samples (CI run), within the +-1 % that the terms above allow
-and the specification's +-2 %. The search runs at 27 C and 1.20 V, so the corners' means also
-carry the threshold's drift with temperature and supply (fast: -0.77 %).
+average. The measured trimmed means lie -0.35 % to +1.11 % from 3.00 V at the corners and -0.11 %
+to +0.70 % over the eight mismatch samples (CI run). The slow corner's +1.11 % lies outside the
++-1 % that the terms above allow, though within the specification's +-2 %: its trimmed cycle was
+50.9 mV peak to peak (38.4 mV with the comparator before), which likely lifts a cycle's mean
+above the lower threshold by more than the terms' estimate, and the search runs at 27 C and 1.20 V, so the corners' means also carry the
+threshold's drift with temperature and supply. It stays listed (signoff/pending
+trim_centre_slow).
 
 ## Plots
 
@@ -205,20 +223,20 @@ alpha T and alpha B, and the efficiency), evaluated at the burst current I(VOUT)
 D, plus the drivers' energy per cycle and the static current. The model bench (command bench
 model) takes RPMP, VMAX and alpha T from a pump run at the same corner with VOUT held at 2.8 V and
 3.1 V, alpha B from the extracted core's plate loads, and the comparator's noise from a .noise run
-(an estimate: ngspice has no periodic noise analysis). Model bench runs of the CI run of
-2026-12-25 14:04, pump core extracted, other blocks schematic:
+(an estimate: ngspice has no periodic noise analysis). Model bench runs of the CI run, pump core
+extracted, other blocks schematic:
 
 | figure | typ_1p20V_27C | slow_1p08V_m20C | fast_1p32V_85C |
 |---|---|---|---|
-| efficiency at 20 uA, model / transistors | 28.3 / 29.0 % | 32.6 / 37.9 % | 24.0 / 22.4 % |
-| relative error (row model_efficiency, at most 15 %) | 2.5 % | 14.1 % | 7.1 % |
+| efficiency at 20 uA, model / transistors | 28.3 / 29.6 % | 32.6 / 37.7 % | 24.0 / 22.7 % |
+| relative error (row model_efficiency, at most 15 %) | 4.4 % | 13.7 % | 5.7 % |
 | RPMP, VMAX | 41.8 kOhm, 5.38 V | 41.2 kOhm, 4.99 V | 46.1 kOhm, 5.86 V |
 | alpha T, alpha B | 0.186, 0.011 | 0.184, 0.010 | 0.197, 0.013 |
-| comparator hysteresis at VOUT, code 16 (the model's sweep) | 15.5 mV | 12.9 mV | 18.9 mV |
-| comparator noise at VOUT, rms (estimate) | 1.25 mV | 1.24 mV | 1.25 mV |
+| comparator hysteresis at VOUT, code 16 (the model's sweep) | 17.3 mV | 13.6 mV | 22.2 mV |
+| comparator noise at VOUT, rms (estimate) | 1.27 mV | 1.25 mV | 1.27 mV |
 
 The comparator's noise fell from about 2.4 mV with the earlier comparator, whose input pair was
-1 um by 1 um, to 1.25 mV with the pair in weak inversion (8 um by 0.4 um).
+1 um by 1 um, to 1.25 to 1.27 mV with the pair in weak inversion (8 um by 0.4 um).
 
 The model's optimum for this specification (doc/model_optimum.png, model only) lies near 10 to
 13 MHz, a switch-to-capacitor area ratio of 0.05 to 0.09 and about 4.6 pF a stage, against the

@@ -41,3 +41,24 @@ and three start-ups of 6 to 8 us, each at about 100 CPU s per microsecond. Opera
 cleanly (fewer trim decks woken) and a shorter trim search (fewer settling cycles per
 decision, which the logic's bench would have to show) are the next levers.
 
+
+## Round 4, with the steered comparator
+
+The comparator that decides once (notes on the chatter at a burst's start) landed with the rows
+that show it, and CI rose:
+- comp_edge: 27 runs (nominal and 8 samples at each corner), 79 CPU s at typical, 55 to 69 s of
+  wall each in CI.
+- The comparator bench ramps its thresholds at a 2 ns step (notes on the steered comparator's
+  stops): 215 CPU s for its two decks at typical, 99 to 120 s of wall a deck in CI, against 38 to
+  86 s before.
+- The trim bench's regulation decks start in the comparator's stop state with test low, where
+  the steered comparator's operating point is not found cleanly, so they woke from VIN = 0 in ten
+  of the eleven runs (notes on the model bench's comparator operating points).
+- A 0.2 ns step was taken by startup, eff and the trim regulations; top_reg and stress stopped at
+  it in CI and stay at 0.1 ns (notes on the whole-rail benches at 0.2 ns).
+
+The CI run of 2026-12-26 00:53 (clean clone of 3f2dc2a) took 23,705 CPU s and 3042 s of wall
+time, both still listed in signoff/pending (ci_cpu). Levers left, none measured yet: regulation
+decks that start in test mode with the divider settled (no wake), comp_edge's tails at a larger
+step away from the crossing, and the comparator bench's ramps shortened to the span that the
+thresholds need.
