@@ -129,7 +129,8 @@ one in samples 1 (twice), 2 and 6 (notes on the whole-rail benches at 0.2 ns).
 The trimmed cycle's peak to peak was 25.7, 50.9 and 30.7 mV at typical, slow and fast, and 25.5
 to 50.0 mV over the eight samples (cmp's shortest gap 208 to 581 ns): a whole limit cycle in
 every sample, where sample 1 chattered with the comparator before. The datasheet's plots and their
-figures are in doc/plots.md: @PLOTS@
+figures are in doc/plots.md: `make plots` ran again on a clean clone of commit e6c13e9 (2026-12-26
+01:57 to 02:17, 1215 s for its longest step), with the steered comparator.
 
 The crossings (slow hot, fast cold and fast hot at 1.08 V, passives against transistors) are in
 doc/crossings.md: every block's shortest bench met its rows there, and the whole study ran again
@@ -151,7 +152,7 @@ make test    # the tests, then signoff run on every configuration in signoff/
 `make bench BENCH=pump CORNER=slow_1p08V_m20C` runs one bench at one corner while designing.
 `make layout` draws the pump core into build/gds/ar_pump.gds; `make crossings` runs the crossings
 study, `make sweep` the model against ngspice (doc/sweep.md) and `make plots` the datasheet's
-plots (doc/plots.md, about 15 minutes on 3 cores), all outside CI. `make plots` (825 s) and
+plots (doc/plots.md, about 20 minutes on 3 cores), all outside CI. `make plots` (825 s) and
 `make sweep` (347 s) were run on a clean clone of commit 742870a on 2026-12-25: they gave the
 committed PNGs byte for byte and the committed tables but for their run times. `make flow` runs
 the trim logic through the stock flow. .ci/run installs what it needs, runs `make test` and prints signoff/pending

@@ -162,21 +162,21 @@ trim_centre_slow).
 
 ## Plots
 
-Made by `make plots` (scripts/plots.py, study/plots.toml) on 2026-12-25, 14:58 to 15:13, on a clean
-clone of the commit after the CI run (the same circuit); each plot's runs and figures are in
+Made by `make plots` (scripts/plots.py, study/plots.toml) on 2026-12-26, 01:57 to 02:17, on a clean
+clone of commit e6c13e9 (the circuit of the CI run); each plot's runs and figures are in
 doc/plots.md. The pump core is extracted in every whole-rail run.
 
 ![Efficiency against load current at typ_1p20V_27C: whole rail (transistors) at 5, 10, 20 and 40 uA, and the behavioural model's curve](plot_efficiency.png)
 
-Efficiency at typ_1p20V_27C: 18.1, 24.9, 29.9 and 30.7 % at 5, 10, 20 and 40 uA (whole rail,
-averaged over four to nine whole limit cycles), model 19.3, 24.5, 28.3 and 30.6 %. The 20 uA
-point's window differs from the eff bench's, which gave 28.4 % in the CI run.
+Efficiency at typ_1p20V_27C: 18.3, 25.2, 30.4 and 30.9 % at 5, 10, 20 and 40 uA (whole rail,
+averaged over four to six whole limit cycles), model 19.3, 24.5, 28.3 and 30.6 %. The 20 uA
+point's window differs from the eff bench's, which gave 28.6 % in the CI run.
 
 ![Start-up waveform at typ_1p20V_27C, 10 uA: VOUT and cmp from the enable edge](plot_startup.png)
 
-Start-up at typ_1p20V_27C and VIN 1.20 V: 3.89 us from the enable edge to within 2 % of 2.989 V,
+Start-up at typ_1p20V_27C and VIN 1.20 V: 3.88 us from the enable edge to within 2 % of 2.983 V,
 run at a 0.07 ns largest step (at 0.1 ns an earlier copy of the deck stopped at 6.0 us). The
-specification's row is taken at VIN 1.08 V (4.80 us at typical in the CI run).
+specification's row is taken at VIN 1.08 V (4.78 us at typical in the CI run).
 
 ![Regulation threshold against trim code at the three corners, with the 3.00 V +-2 % band](plot_trim.png)
 

@@ -48,3 +48,7 @@ The CI run of 2026-12-25 23:46 (clean clone of 7b43851) showed it beyond the mod
   nothing of the comparator floating the trim bench's decks found their operating points less
   often, not more (8 of 11 runs woke one or two decks with the comparator before).
 - comp_edge starts each transient in test mode (notes on the steered comparator's stops).
+- The plots' threshold bench (benches/plot_trim.sp, outside CI) failed the same way at slow in
+  `make plots` of 2026-12-26 and now holds its comparator load in test mode like the divider bench.
+  The unburned-code bench, whose comparator load also sits with test low, found its operating
+  points in both CI runs and was left as it is.
