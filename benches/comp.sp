@@ -306,8 +306,6 @@ while k < 3
     meas dc w2 when v(cout)=$half rise=1
     let hyst_test_mv = abs($w1 - w2)*1000
     print hyst_test_mv
-  end
-  if k = 1
     let q0 = $w1 - 12m
     let q1 = $w1 - 6m
     let q2 = $w1 + 6m
