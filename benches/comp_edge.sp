@@ -171,18 +171,20 @@ if (vup le k3) or (vup gt vfu)
 end
 
 * ---- transient 3: the tails, each creeping from a little before its threshold to 0.5 us past the
-* last first edge taken. From a test-mode operating point 1.5 mV below vup (out high, the state
-* unique), test low from 50 ns, up to 1.5 mV past vup;
-* then down at 20 mV/us to 3 mV above vlo and at 2 mV/us to 1.5 mV above it, some 2.5 us ahead of
+* last first edge taken. From a test-mode operating point 1 mV below vup (out high, the state
+* unique), test low from 50 ns, up to 0.5 mV past vup;
+* then down at 20 mV/us to 3 mV above vlo and at 2 mV/us to 1 mV above it, some 3 us ahead of
 * the crossing, so that the divider's tail from the move has decayed (after 25 mV at 0.1 V/us,
-* its tap still creeps at 0.1 mV/us 1.5 us later, typical), and down to 1.5 mV below vlo: the
-* landed comparator's first edge on this creep came 0.35 to 0.65 mV above vlo, the steered one's
-* below vlo + 0.1 mV
-let n0 = vup - 1.5m
-let n1 = vup + 1.5m
+* its tap still creeps at 0.1 mV/us 1.5 us later, typical), and down to 0.5 mV below vlo. A creep
+* crosses its threshold with less lag than the 2 mV/us ramp that located it, so its first edge
+* comes before vup on the way up and after vlo on the way down (the steered comparator's below
+* vlo + 0.1 mV), and each creep ends 0.5 mV past its threshold: +-1.5 mV cost 7.5 us more of the
+* 1 ns step (notes on CI's CPU budget)
+let n0 = vup - 1m
+let n1 = vup + 0.5m
 let m0 = vlo + 3m
-let m1 = vlo + 1.5m
-let m2 = vlo - 1.5m
+let m1 = vlo + 1m
+let m2 = vlo - 0.5m
 let u0 = 0.2u
 let u1 = u0 + (n1 - n0)/creep
 let u2 = u1 + 0.5u

@@ -27,7 +27,10 @@ xclt out 0 cparasitic c=20f
 
 .control
 * ramp with in high: out follows the rail once it passes 1 V; then one falling and one rising edge
-tran 20p 8u
+* largest step 1 ns: the edges set their own short steps; without it ngspice takes the 20 ps print
+* step as its largest, 400,000 points a transient. The bench took 173 CPU s at typical so and 6 s
+* at 1 ns, with the delay 3.697 against 3.700 ns and the rising edge's charge 6.13 against 5.77 pC
+tran 20p 8u 0 1n
 let lag = v(vout) - v(out)
 meas tran ramp_lag max lag from=1u to=5u
 meas tran vrl find v(rails) at=5u
@@ -66,7 +69,7 @@ print delay_ns delay_rise_ns delay_fall_ns q_edge_pc q_rise_pc q_fall_pc i_stati
 * shutdown: rail at 0 and in low, then the rail ramps with in still low
 alter @vi[pwl] = [ 0 0 8u 0 ]
 alter @vr[pwl] = [ 0 0 5u 0 7u $&vrl ]
-tran 20p 9u
+tran 20p 9u 0 1n
 meas tran i_sd avg i(vdd) from=3u to=5u
 meas tran ramp_out0 max v(out) from=5u to=9u
 let ramp_out0_v = ramp_out0

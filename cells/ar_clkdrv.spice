@@ -8,7 +8,8 @@ Xenn enb en vss vss sg13_hv_nmos w=1u l=0.5u
 * power gate
 * hv header: off current about 400 times below an lv device of the same width
 * 400u / 0.8u: about 60 ohm at VSG = 1.08 V, slow, -20 C, so the rail sags under 20 mV on 300 uA;
-* no hv device is drawn at its minimum length, see notes/sim-timestep-too-small.md
+* no hv device is drawn at its minimum length (notes on whole-circuit transients that stop with
+* "timestep too small")
 Xh vg enb vin vin sg13_hv_pmos w=400u l=0.8u ng=32
 * reservoir: carries the edge currents of 8 pF of pump capacitance a phase
 Xres vg vss cap_cmim w=104u l=104u
@@ -96,7 +97,7 @@ Xpre vb2 vb2 vin vb2 sg13_hv_pmos w=1u l=0.5u
 
 * shutdown: vb2 returns to vin, so a wake soon after a shutdown starts with boosts as weak as at
 * power-up. A full boost at that wake pulled n4 below vout while n3 still held its shutdown level
-* (notes/stress-second-wake-fast.md)
+* (notes on pump switch s3 over its rating at a second wake, fast corner)
 Xvsa vsa en vss vss sg13_hv_nmos w=1u l=0.6u
 Xvsb vsh enb vss vss sg13_hv_nmos w=1u l=0.6u
 Xvpa vsa vsh vb2 vb2 sg13_hv_pmos w=0.3u l=1u

@@ -2,7 +2,7 @@
 
 module ar_trim #(
     // clock cycles each preset and each trial code is held, the two synchroniser cycles
-    // included: 1 us at 20 MHz (notes/trim-settle.md)
+    // included: 1 us at 20 MHz (notes on the trim search deciding before the tap has settled)
     parameter int SETTLE = 20
 ) (
     input  logic       clk,

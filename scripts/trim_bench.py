@@ -3,9 +3,9 @@
 The search runs at 27 C and VIN 1.20 V in test mode: the tester holds VOUT at 3.00 V and
 rtl/ar_trim.sv (Icarus, through d_cosim) searches the code, which is read from the sar pins. The
 regulation runs at the corner's VIN and temperature in two more ngspice processes side by side,
-one with the found code on the fuse pins (the trimmed VOUT over one whole limit cycle) and one
-with the nominal code 16 (the untrimmed error over one whole cycle). ngspice pauses at each edge
-of cmp, so each window ends with its cycle. Every deck includes the same header, whose fixed seed
+one with the found code on the fuse pins (the trimmed VOUT over two whole limit cycles) and one
+with the nominal code 16 (the untrimmed error over two whole cycles). ngspice pauses at each edge
+of cmp, so each window ends with its second cycle. Every deck includes the same header, whose fixed seed
 gives the same mismatch draw, so a sample is trimmed and measured as one part.
 
 Each deck starts from its operating point with the supplies, en and the tester up, so the divider
@@ -18,10 +18,11 @@ The regulation runs without the co-simulator: a second start of Icarus in one ng
 left three of eleven runs waiting on each other's threads for good.
 
 Prints vout_trimmed_v, untrimmed_err_pct, code, regulation_retries, search_retries, wakes (the
-decks that woke from VIN = 0), trimmed_cycle_us (the trimmed cycle's length), trimmed_ripple_mv
-(its peak to peak), regulation_end_us (the simulated length of the longer regulation) and
-cmp_min_gap_ns (the shorter of the two regulations' low times of cmp, from the window's fall to its
-closing rise: shorter than about 50 ns, it is a second decision of the comparator, not a cycle).
+decks that woke from VIN = 0), trimmed_cycle_us (the trimmed window's length, two cycles),
+trimmed_ripple_mv (its peak to peak), regulation_end_us (the simulated length of the longer
+regulation) and cmp_min_gap_ns (the shortest low time of cmp in the two regulations' windows, from
+a fall to the next rise: shorter than about 50 ns, it is a second decision of the comparator, not a
+cycle).
 """
 import re
 import subprocess
@@ -58,16 +59,17 @@ WAKE_RELAY_OPEN = 0.5e-6
 # after a wake the tap settles for about 1.5 us (the divider's 0.6 us time constant)
 WAKE_WINDOW_FROM = 2.0e-6
 WAKE_TRAIN = (0.29e-6, 0.6e-6, 50e-12)
-# regulation: the tester starts HOLD_ABOVE over the expected threshold, so the operating point has
-# the pump stopped (with cmp high and the clock pins static it did not converge), steps to
-# HOLD_BELOW under it at HOLD_STEP and holds VOUT there until RELAY_OPEN, three clock cycles of
-# pumping against it; each window starts at the first rise of cmp after WINDOW_FROM, once the
-# rail has reached its threshold and fallen back. The first burst after the relay opens starts
-# from the tester's level and overshoots further (a window from the first fall of cmp, at
-# typical: 64.7 mV peak to peak against 50.1 mV from the first rise), so it stays out of the window.
-HOLD_ABOVE = 0.1
+# regulation: the tester holds VOUT HOLD_BELOW under the expected threshold from the operating
+# point until RELAY_OPEN, so the deck starts in the comparator's run state and the pump charges
+# its stages against the tester for four clock cycles. The stop state (the tester 0.1 V above the
+# threshold, as this bench first started) failed gmin and source stepping and the transient
+# operating point at typical with the steered comparator, and the deck woke from VIN = 0 in ten of
+# eleven CI runs; the run state converged at once (notes on the trim bench's CPU). Each window
+# starts at the first rise of cmp after WINDOW_FROM, once the rail has reached its threshold and
+# fallen back. The first burst after the relay opens starts from the tester's level and overshoots
+# further (a window from the first fall of cmp, at typical: 64.7 mV peak to peak against 50.1 mV
+# from the first rise), so it stays out of the window.
 HOLD_BELOW = 0.05
-HOLD_STEP = 20e-9
 RELAY_OPEN = 0.2e-6
 WINDOW_FROM = 0.25e-6
 # nominal divider, for the expected threshold at code 16 from the found code: lower string and
@@ -90,11 +92,16 @@ RETRY_STEPS = (0.1e-9, 0.07e-9)
 SEARCH_STEP = 2e-9
 SEARCH_RETRY_STEP = 0.5e-9
 READ_BEFORE = 5e-9          # sar holds the code a clock cycle before done rises
-# Each regulation measures one whole limit cycle, from the first rise of cmp after WINDOW_FROM to
-# the second. ngspice pauses at each edge of cmp (stop when, then resume), so each window ends with
-# its cycle, however long: trimmed cycles took 0.28 to 1.15 us at 10 uA, and 1.66 us in mismatch
-# sample 8 (notes/trim-sample8-long-cycle.md).
-# the longest regulation: a window whose second rise has not come by then fails the run
+# Each regulation measures CYCLES whole limit cycles, from the first rise of cmp after WINDOW_FROM
+# to the third. The bursts hold whole clock cycles, and at typical the limit cycle alternates
+# between a short and a long one (0.27 us at 26 mV and 0.52 us at 47 mV peak to peak, means
+# 2.986 and 2.994 V, code 17), so one cycle's mean depended on which came first; the two-cycle
+# window gave 2.9938 V, against 2.9922 V over ten cycles (notes on the trim bench's CPU). ngspice
+# pauses at each edge of cmp (stop when, then resume), so each window ends with its last cycle,
+# however long: trimmed cycles took 0.28 to 1.15 us at 10 uA, and 1.66 us in mismatch sample 8
+# (notes on a mismatch sample's limit cycle that does not fit its window).
+CYCLES = 2
+# the longest regulation: a window whose last rise has not come by then fails the run
 STOP = 8e-6
 TESTER_TOLERANCE = 0.01     # V: the tester must hold VOUT this close to 3.00 V in the search
 LEVEL_TOLERANCE = 0.1       # share of VLOGIC: a sar pin further from its level is no logic level
@@ -104,8 +111,8 @@ REGULATION_SAVED = ["vout", "cmp", "test"]
 SEARCH_NAMES = ["search_done", "code", "tester_vout", "s0", "s1", "s2", "s3", "s4"]
 # the two regulations: the found code's (trimmed) and code 16's (untrimmed), each in its own file
 WINDOWS = {"t": "trim_found.txt", "u": "trim_nominal.txt"}
-WINDOW_NAMES = ["w_from", "w_t1", "w_t2", "w_fall", "w_mean", "w_vmax", "w_vmin", "hold_cmp", "test_high",
-                "w_wake"]
+WINDOW_NAMES = ["w_from", "w_t1", "w_tm", "w_t2", "w_fall", "w_fall2", "w_mean", "w_vmax", "w_vmin",
+                "hold_cmp", "test_high", "w_wake"]
 
 
 def settle_cycles(source):
@@ -181,13 +188,16 @@ def number(value):
 
 
 def window(half, start=WINDOW_FROM):
-    """Mean VOUT, its highest and lowest over one whole limit cycle from WINDOW_FROM: first to
-    second rise of cmp, and the fall between them. With no other rise between the two, that fall is
-    the window's only one, so the low time from it to the second rise is the window's shortest."""
+    """Mean VOUT, its highest and lowest over two whole limit cycles from WINDOW_FROM: the first to
+    the third rise of cmp (w_t1, w_tm, w_t2), and the fall in each cycle (w_fall, w_fall2). With no
+    other rise between them, each fall is its cycle's only one, so the low times from the falls to
+    the rises that follow them are the window's."""
     return [
         f"meas tran w_t1 when v(cmp)={number(half)} rise=1 td={number(start)}",
-        f"meas tran w_t2 when v(cmp)={number(half)} rise=2 td={number(start)}",
+        f"meas tran w_tm when v(cmp)={number(half)} rise=2 td={number(start)}",
+        f"meas tran w_t2 when v(cmp)={number(half)} rise={CYCLES + 1} td={number(start)}",
         f"meas tran w_fall when v(cmp)={number(half)} fall=1 td=$&w_t1",
+        f"meas tran w_fall2 when v(cmp)={number(half)} fall=2 td=$&w_t1",
         "meas tran w_mean avg v(vout) from=$&w_t1 to=$&w_t2",
         "meas tran w_vmax max v(vout) from=$&w_t1 to=$&w_t2",
         "meas tran w_vmin min v(vout) from=$&w_t1 to=$&w_t2",
@@ -210,12 +220,12 @@ def resume_until(condition, holds):
     ]
 
 
-def one_cycle(half):
-    """Pause at the second rise of cmp from here: low, high, low and high, so that a cmp already
-    high here waits for its next fall before the first rise counts."""
+def whole_cycles_from_here(half):
+    """Pause at the (CYCLES + 1)th rise of cmp from here: low and high that many times, so that a
+    cmp already high here waits for its next fall before the first rise counts."""
     low = [f"v(cmp) < {number(half)}", f"v(cmp){LAST} lt {number(half)}"]
     high = [f"v(cmp) > {number(half)}", f"v(cmp){LAST} gt {number(half)}"]
-    return [*resume_until(*low), *resume_until(*high), *resume_until(*low), *resume_until(*high)]
+    return [*resume_until(*low), *resume_until(*high)] * (CYCLES + 1)
 
 
 def search_control(vlogic, settle, step=SEARCH_STEP, wake=False):
@@ -260,11 +270,12 @@ def expected_threshold(found, code):
 
 def regulation(vdd, temp, fuses, expected, step, wake=False):
     """The regulation at the corner: VIN, en and the code on the fuse pins (fuses, LSB first) from
-    the operating point, test low; the tester steps from above the expected threshold to below it,
-    the relay opens at RELAY_OPEN, and one whole limit cycle is measured from WINDOW_FROM. With
-    wake, VIN, en, the pins and the tester ramp from 0 and the times are the WAKE ones."""
+    the operating point, test low; the tester holds VOUT below the expected threshold, so that the
+    comparator starts in its run state, until the relay opens at RELAY_OPEN, and CYCLES whole
+    limit cycles are measured from WINDOW_FROM. With wake, VIN, en, the pins and the tester ramp
+    from 0 and the times are the WAKE ones."""
     half = vdd / 2
-    above, below = number(expected + HOLD_ABOVE), number(expected - HOLD_BELOW)
+    below = number(expected - HOLD_BELOW)
     relay, start = (WAKE_RELAY_OPEN, WAKE_WINDOW_FROM) if wake else (RELAY_OPEN, WINDOW_FROM)
     if wake:
         lines = [f"alter @vin[pwl] = [ 0 0 0.2u {number(vdd)} ]", f"alter @ven[pwl] = [ 0 0 0.2u {number(vdd)} ]",
@@ -273,7 +284,7 @@ def regulation(vdd, temp, fuses, expected, step, wake=False):
     else:
         lines = [f"alter @vin[pwl] = [ 0 {number(vdd)} 1 {number(vdd)} ]",
                  f"alter @ven[pwl] = [ 0 {number(vdd)} 1 {number(vdd)} ]", "alter @vtest[pwl] = [ 0 0 1 0 ]",
-                 f"alter @vtst[pwl] = [ 0 {above} {number(HOLD_STEP)} {above} {number(2 * HOLD_STEP)} {below} 1 {below} ]"]
+                 f"alter @vtst[pwl] = [ 0 {below} 1 {below} ]"]
         lines += [f"alter @vt{k}[pwl] = [ 0 {fuse} 1 {fuse} ]" for k, fuse in enumerate(fuses)]
     lines.append(f"alter @vrel[pwl] = [ 0 1 {number(relay)} 1 {number(relay + 10e-9)} 0 ]")
     lines += [
@@ -284,7 +295,7 @@ def regulation(vdd, temp, fuses, expected, step, wake=False):
         f"stop when time > {number(start)}",
         f"tran 1n {number(STOP)} 0 {number(step)}",
         f"let ok = (time{LAST} gt {number(start)}) and (time{LAST} lt {number(STOP * (1 - 1e-6))})",
-        *one_cycle(half),
+        *whole_cycles_from_here(half),
         "delete all",
         # defined once the transient's plot is the current one, so that print names them plainly
         f"let w_from = {number(start)}",
@@ -332,23 +343,26 @@ def decode(search, vlogic):
 
 
 def whole_cycles(values, which):
-    """Mean VOUT over one limit cycle, which must start after its window's start and close
-    before the end of the regulation."""
-    start, first, last = values["w_from"], values["w_t1"], values["w_t2"]
-    if not 0 < start <= first < last <= STOP:
-        raise SpiceError(f"the {which} window's cycle runs from {first:.4g} s to {last:.4g} s, "
-                         f"outside {start:.4g} s to {STOP:.4g} s")
+    """Mean VOUT over the window's limit cycles, which must start after its window's start, follow
+    each other and close before the end of the regulation."""
+    start, first, middle, last = values["w_from"], values["w_t1"], values["w_tm"], values["w_t2"]
+    if not 0 < start <= first < middle < last <= STOP:
+        raise SpiceError(f"the {which} window's cycles run from {first:.4g} s through {middle:.4g} s to "
+                         f"{last:.4g} s, outside {start:.4g} s to {STOP:.4g} s")
     return values["w_mean"]
 
 
 def low_time(values, which):
-    """The low time of cmp in a regulation's window: from its fall to the window's closing rise.
-    A fall outside the window (a stale or missing measure) fails."""
-    first, fall, last = values["w_t1"], values["w_fall"], values["w_t2"]
-    if not first < fall < last:
-        raise SpiceError(f"the {which} window gives no gap: its fall at {fall:.4g} s is not between "
-                         f"its rises at {first:.4g} s and {last:.4g} s")
-    return last - fall
+    """The shortest low time of cmp in a regulation's window: from each cycle's fall to the rise
+    that closes that cycle. A fall outside its cycle (a stale or missing measure) fails."""
+    gaps = []
+    for first, fall, last in ((values["w_t1"], values["w_fall"], values["w_tm"]),
+                              (values["w_tm"], values["w_fall2"], values["w_t2"])):
+        if not first < fall < last:
+            raise SpiceError(f"the {which} window gives no gap: a fall at {fall:.4g} s is not between "
+                             f"its cycle's rises at {first:.4g} s and {last:.4g} s")
+        gaps.append(last - fall)
+    return min(gaps)
 
 
 def checked(values, which, vdd):

@@ -27,11 +27,13 @@ def search(pins, **changed):
 VDD = 1.08
 
 
-def window(mean, t1=0.5e-6, t2=1.2e-6, fall=None, **changed):
-    """A regulation's window file: one whole cycle from t1 to t2, cmp falling at fall (0.2 us after
-    t1 unless given), 80 mV peak to peak."""
-    values = {"w_from": trim_bench.WINDOW_FROM, "w_t1": t1, "w_t2": t2,
-              "w_fall": t1 + 0.2e-6 if fall is None else fall, "w_mean": mean,
+def window(mean, t1=0.5e-6, tm=0.85e-6, t2=1.2e-6, fall=None, fall2=None, **changed):
+    """A regulation's window file: two whole cycles from t1 through tm to t2, cmp falling at fall
+    and fall2 (0.1 us after t1 and tm unless given, so each low time is 0.25 us), 80 mV peak to
+    peak."""
+    values = {"w_from": trim_bench.WINDOW_FROM, "w_t1": t1, "w_tm": tm, "w_t2": t2,
+              "w_fall": t1 + 0.1e-6 if fall is None else fall,
+              "w_fall2": tm + 0.1e-6 if fall2 is None else fall2, "w_mean": mean,
               "w_vmax": mean + 0.03, "w_vmin": mean - 0.05, "hold_cmp": VDD, "test_high": 0.0, "w_wake": 0.0}
     values.update(changed)
     return values
@@ -88,6 +90,11 @@ def test_figures_refuse_a_window_that_is_not_closed_in_time():
             trim_bench.figures(search(12), found, nominal, VLOGIC, VDD)
     with pytest.raises(SpiceError, match="untrimmed window"):
         trim_bench.figures(search(12), window(3.01), window(3.0, t2=0.4e-6), VLOGIC, VDD)
+    # a second cycle that ends where it starts, or a middle rise after the last
+    with pytest.raises(SpiceError, match="trimmed window"):
+        trim_bench.figures(search(12), window(3.01, tm=1.2e-6), window(3.0), VLOGIC, VDD)
+    with pytest.raises(SpiceError, match="untrimmed window"):
+        trim_bench.figures(search(12), window(3.01), window(3.0, tm=1.3e-6), VLOGIC, VDD)
     with pytest.raises(SpiceError, match="trimmed window"):
         trim_bench.figures(search(12), window(3.01, t2=trim_bench.STOP + 1e-9), window(3.0), VLOGIC, VDD)
     # the longer regulation's end, in either order
@@ -100,21 +107,31 @@ def test_figures_refuse_a_window_that_is_not_closed_in_time():
     assert found["regulation_end_us"] == pytest.approx(2.5)
 
 
-def test_min_gap_is_the_shorter_regulations_whichever_holds_it():
-    # low times: 1.2 - 1.05 = 0.15 us and 1.2 - 0.8 = 0.4 us
-    short, whole = window(3.01, fall=1.05e-6), window(3.0, fall=0.8e-6)
-    assert trim_bench.figures(search(12), short, whole, VLOGIC, VDD)["cmp_min_gap_ns"] == pytest.approx(150.0)
-    assert trim_bench.figures(search(12), whole, short, VLOGIC, VDD)["cmp_min_gap_ns"] == pytest.approx(150.0)
-    # a chatter: cmp falls 18 ns after the rise and rises again 20 ns later, closing the window
-    chatter = window(3.0, t1=0.5e-6, t2=0.538e-6, fall=0.518e-6)
+def test_min_gap_is_the_shortest_whichever_cycle_and_regulation_holds_it():
+    # low times 0.85 - 0.8 = 0.05 us in the first cycle, 1.2 - 1.1 = 0.1 us in the second, against
+    # 0.25 us in each cycle of the other window
+    first, second, whole = window(3.01, fall=0.8e-6), window(3.01, fall2=1.1e-6), window(3.0)
+    assert trim_bench.low_time(whole, "trimmed") == pytest.approx(0.25e-6)
+    for short, gap in ((first, 50.0), (second, 100.0)):
+        assert trim_bench.figures(search(12), short, whole, VLOGIC, VDD)["cmp_min_gap_ns"] == pytest.approx(gap)
+        assert trim_bench.figures(search(12), whole, short, VLOGIC, VDD)["cmp_min_gap_ns"] == pytest.approx(gap)
+    # both cycles short, unequal, in either order within the window
+    assert trim_bench.low_time(window(3.0, fall=0.8e-6, fall2=1.1e-6), "trimmed") == pytest.approx(0.05e-6)
+    assert trim_bench.low_time(window(3.0, fall=0.75e-6, fall2=1.15e-6), "trimmed") == pytest.approx(0.05e-6)
+    # a chatter: cmp falls 18 ns after the rise and rises again 20 ns later, closing the first cycle
+    chatter = window(3.0, t1=0.5e-6, tm=0.538e-6, fall=0.518e-6, fall2=0.8e-6)
     for found, nominal in ((chatter, whole), (whole, chatter)):
         assert trim_bench.figures(search(12), found, nominal, VLOGIC, VDD)["cmp_min_gap_ns"] == pytest.approx(20.0)
 
 
 def test_a_regulation_without_a_gap_fails():
-    # a fall at a rise, before the window or after it: a stale or missing measure
-    for fall in (0.5e-6, 0.3e-6, 1.2e-6, 1.5e-6):
+    # a fall at a rise, before its cycle or after it: a stale or missing measure
+    for fall in (0.5e-6, 0.3e-6, 0.85e-6, 1.0e-6, 1.5e-6):
         for found, nominal in ((window(3.01, fall=fall), window(3.0)), (window(3.01), window(3.0, fall=fall))):
+            with pytest.raises(SpiceError, match="no gap"):
+                trim_bench.figures(search(12), found, nominal, VLOGIC, VDD)
+    for fall2 in (0.85e-6, 0.7e-6, 1.2e-6, 1.5e-6):
+        for found, nominal in ((window(3.01, fall2=fall2), window(3.0)), (window(3.01), window(3.0, fall2=fall2))):
             with pytest.raises(SpiceError, match="no gap"):
                 trim_bench.figures(search(12), found, nominal, VLOGIC, VDD)
 
@@ -122,9 +139,10 @@ def test_a_regulation_without_a_gap_fails():
 def test_a_window_file_without_its_fall_fails(tmp_path):
     path = tmp_path / "trim_found.txt"
     values = window(3.01)
-    path.write_text("".join(f"{name} = {values[name]:g}\n" for name in trim_bench.WINDOW_NAMES if name != "w_fall"))
-    with pytest.raises(SpiceError, match="w_fall"):
-        spicerun.read_values(path, trim_bench.WINDOW_NAMES)
+    for missing in ("w_fall", "w_fall2", "w_tm"):
+        path.write_text("".join(f"{name} = {values[name]:g}\n" for name in trim_bench.WINDOW_NAMES if name != missing))
+        with pytest.raises(SpiceError, match=missing):
+            spicerun.read_values(path, trim_bench.WINDOW_NAMES)
 
 
 def test_figures_refuse_test_high_or_a_tester_above_the_threshold():
@@ -247,12 +265,13 @@ def regulation_stand_in(tmp_path, period, code=19, rail=None):
 
 def test_regulation_pauses_close_its_window_with_its_cycle(tmp_path):
     values, pins = regulation_stand_in(tmp_path, 0.5e-6)
-    # cmp rises at 0.15, 0.65 and 1.15 us: from WINDOW_FROM (0.25 us) the window runs from the
-    # rise at 0.65 us to the one at 1.15 us
+    # cmp rises at 0.15, 0.65, 1.15 and 1.65 us: from WINDOW_FROM (0.25 us) the window runs from
+    # the rise at 0.65 us through the one at 1.15 us to the one at 1.65 us
     assert values["w_t1"] == pytest.approx(0.65e-6, abs=5e-9)
-    assert values["w_t2"] == pytest.approx(1.15e-6, abs=5e-9)
+    assert values["w_tm"] == pytest.approx(1.15e-6, abs=5e-9)
+    assert values["w_t2"] == pytest.approx(1.65e-6, abs=5e-9)
     assert trim_bench.whole_cycles(values, "trimmed") == pytest.approx(3.02, abs=2e-3)
-    # the sawtooth runs from 2.97 V to 3.07 V: 100 mV peak to peak over the cycle
+    # the sawtooth runs from 2.97 V to 3.07 V: 100 mV peak to peak over the cycles
     found = trim_bench.figures(search(19), values, values, VLOGIC, 1.2)
     assert found["trimmed_ripple_mv"] == pytest.approx(100.0, abs=1.0)
     # code 19 (pins 0, 1 and 4) on the fuse pins all through, the tester at its hold voltage
@@ -262,31 +281,33 @@ def test_regulation_pauses_close_its_window_with_its_cycle(tmp_path):
     assert pins["hold"] == pytest.approx(2.98 - trim_bench.HOLD_BELOW, abs=1e-3)
     # cmp is high (the pulse's first 0.4 period) as the relay opens at 0.2 us
     assert values["hold_cmp"] == pytest.approx(1.2, abs=1e-3)
-    # high for 0.2 us of each 0.5 us, with 1 ns edges: cmp falls at 0.8515 us and rises at 1.1505 us
+    # high for 0.2 us of each 0.5 us, with 1 ns edges: cmp falls at 0.8515 and 1.3515 us and rises
+    # at 1.1505 and 1.6505 us
     assert trim_bench.low_time(values, "trimmed") == pytest.approx(299e-9, abs=0.2e-9)
     assert found["cmp_min_gap_ns"] == pytest.approx(299.0, abs=0.2)
 
 
 def test_regulation_gives_the_gap_of_a_chatter_that_closes_its_window(tmp_path):
     # rises at 0.65 us (the window's first) and 0.688 us: cmp falls 18 ns after the first and
-    # rises 20 ns later, which closes the window; whole cycles follow
+    # rises 20 ns later, which closes the first cycle; a whole cycle follows to 1.15 us
     rail = chattering_rail([0.4e-6, 0.668e-6, 0.9e-6, 1.4e-6], [0.65e-6, 0.688e-6, 1.15e-6, 1.65e-6])
     values, _ = regulation_stand_in(tmp_path, None, rail=rail)
     assert values["w_t1"] == pytest.approx(0.65e-6, abs=1e-10)
-    assert values["w_t2"] == pytest.approx(0.688e-6, abs=1e-10)
+    assert values["w_tm"] == pytest.approx(0.688e-6, abs=1e-10)
+    assert values["w_t2"] == pytest.approx(1.15e-6, abs=1e-10)
     assert trim_bench.low_time(values, "untrimmed") == pytest.approx(20e-9, abs=0.2e-9)
 
 
 def test_regulation_waits_for_a_long_cycle(tmp_path):
-    # a 2.2 us cycle, as in mismatch sample 8: rises at 2.35 and 4.55 us
+    # a 2.2 us cycle, as in mismatch sample 8: rises at 2.35, 4.55 and 6.75 us
     values, _ = regulation_stand_in(tmp_path, 2.2e-6, code=16)
     assert values["w_t1"] == pytest.approx(2.35e-6, abs=5e-9)
-    assert values["w_t2"] == pytest.approx(4.55e-6, abs=5e-9)
+    assert values["w_t2"] == pytest.approx(6.75e-6, abs=5e-9)
     assert trim_bench.whole_cycles(values, "untrimmed") == pytest.approx(3.02, abs=2e-3)
 
 
 def test_regulation_that_never_closes_its_window_fails(tmp_path):
-    # cmp rises once every 20 us: the second rise never comes before STOP
+    # cmp rises once every 20 us: the window's rises never come before STOP
     with pytest.raises((AssertionError, SpiceError)):
         regulation_stand_in(tmp_path, 20e-6)
 
@@ -311,8 +332,8 @@ def test_retry_runs_the_code_at_the_corner_and_the_shorter_step():
                           "alter @vt2[pwl] = [ 0 0 1 0 ]", "alter @vt3[pwl] = [ 0 0 1 0 ]",
                           "alter @vt4[pwl] = [ 0 1.08 1 1.08 ]"]
     assert "alter @vin[pwl] = [ 0 1.08 1 1.08 ]" in lines
-    # the tester from 100 mV above 3.0 V to 50 mV below it
-    assert "alter @vtst[pwl] = [ 0 3.1 2e-08 3.1 4e-08 2.95 1 2.95 ]" in lines
+    # the tester 50 mV below 3.0 V from the operating point on: the comparator's run state
+    assert "alter @vtst[pwl] = [ 0 2.95 1 2.95 ]" in lines
     assert "alter @vtest[pwl] = [ 0 0 1 0 ]" in lines
     assert "option temp=-20" in lines
     assert "tran 1n 8e-06 0 1e-10" in lines

@@ -5,8 +5,8 @@ pumped from the 1.2 V core supply (VIN 1.08 to 1.32 V), trimmed in production, a
 shifter that drives an electrode-switch gate. A four-stage Dickson pump with gate-boosted sg13_hv
 PMOS transfer switches runs in bursts of whole 20 MHz clock cycles, gated by a hysteretic
 comparator that compares a trimmed rhigh divider with the 0.6 V reference. Its hysteresis is a
-switched current, a twentieth of its tail current, so it is set by a ratio of matched devices and
-the absolute temperature. The same comparator serves the production trim: in test mode it keeps no
+current of bias units, 1/35 of its tail current, that always flows and is steered between the two
+loads, so it is set by a ratio of matched devices and the absolute temperature. The same comparator serves the production trim: in test mode it keeps no
 memory, and a successive-approximation search in SystemVerilog (rtl/ar_trim.sv) finds the divider
 code at a forced 3.00 V, so the comparator's offset and the divider's error are trimmed out
 together. In test mode the divider's tap sits 0.53 % above its regulation ratio, which centres the

@@ -62,3 +62,54 @@ time, both still listed in signoff/pending (ci_cpu). Levers left, none measured 
 decks that start in test mode with the divider settled (no wake), comp_edge's tails at a larger
 step away from the crossing, and the comparator bench's ramps shortened to the span that the
 thresholds need.
+
+
+## Round 5: the CPU of each bench, and three more cuts
+
+Each bench was run once at typical with `/usr/bin/time` (2026-12-26, bench runs at one corner with
+up to seven other ngspice runs on the 8-core machine), to see where the CPU goes:
+
+| bench | CPU s a run | runs in CI | CPU s in CI, from these |
+|---|---|---|---|
+| trim | 559 (typical), 696 (slow), 622 (fast), about 870 a sample (samples 1 and 2) | 11 | about 7,500 |
+| model | 816 | 3 | about 2,450 |
+| startup | 681 | 3 | about 2,040 |
+| stress | see the README | 3 | |
+| comp (its two decks) | 283 | 3 corners, 8 samples | about 2,000 |
+| comp_edge | 67 (typical), 80 (fast) | 27 | about 1,900 |
+| top_reg | 562 | 3 | about 1,690 |
+| eff | 360 | 3 | about 1,080 |
+| shutdown | 874 (typical) | 1 | about 870 |
+| divider | 145 | 3 | 435 |
+| unburned | 36 | 3 | 108 |
+
+Cuts, each measured before it was kept:
+1. The level-shifter bench's transients had no largest step, so ngspice took the 20 ps print step as
+   its largest: 400,000 points a transient. With a 1 ns largest step the bench took 6 CPU s against
+   173 s, with its delay 3.700 against 3.697 ns (the edges set their own short steps).
+2. comp_edge's slow tails crept from 1.5 mV before each threshold to 1.5 mV past it at 0.4 mV/us
+   at VOUT, 7.5 us a tail at the 1 ns step, though the first edge comes near the threshold and the
+   count closes 500 ns after it. Each tail now runs from 1 mV before to 0.5 mV past: 67 against 88
+   CPU s at typical, one edge at every crossing at typical and fast and in eight samples at fast,
+   the tap's rate before each tail's edge 0.079 and 0.087 mV/us (0.080 and 0.081 before).
+3. The trim bench's regulation decks start in the comparator's run state rather than its stop
+   state, whose operating point failed and made the decks wake from VIN = 0 (notes on the trim
+   bench's CPU): no deck woke at the three corners or in sample 2, one in sample 1. The window now holds
+   two whole cycles, since one cycle's mean depended on which of the alternating short and long
+   cycles came first, and the second cycle costs about what the wakes saved: 559 against 634 CPU s
+   at typical.
+
+Tried and dropped: top_reg and eff started from their operating point with VIN and en up and VOUT
+at 2.95 V (.ic), their windows from the first cmp rise after 0.6 us (or 1.2 us for eff) rather
+than 2 us. The runs took half the CPU (top_reg 282 against 562 s, eff 184 and 215 against 360 s at
+typical), but the figures moved: eff 26.88 % (window from 0.6 us) and 26.85 % (from 1.2 us)
+against 28.61 %, top_reg's supply current 106.2 against 99.8 uA, its ripple 48.3 against 52.6 mV.
+A rail that starts at its operating point draws about 6 % more from VIN over whole cycles than
+one woken from VIN = 0, even a microsecond later; the cause was not found, and a tenth of the
+efficiency row's margin is 1.1 points.
+
+What remains is the simulated time of whole-rail transients at the 0.1 or 0.2 ns step that the
+kit's models need (notes on whole-circuit transients that stop with "timestep too small"), times
+the runs that every row, corner and sample needs. From the table the sum comes to about 22,000
+CPU s before the pump configuration's nine runs, so CI cannot fit 14,400 CPU s without dropping
+rows, corners or samples, which this issue rules out; the figure of the CI run is in the README.

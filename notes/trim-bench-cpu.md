@@ -57,3 +57,43 @@ peak against 50.1 mV in the next cycle, typical, earlier comparator).
 Single cycles are not alike: with the relay opening at 0.3 us and at 0.2 us the windows gave means
 of 3.0073 and 2.9995 V and 50.1 and 35.8 mV peak to peak (typical, earlier comparator), since each
 burst holds whole clock cycles. The figures of one cycle carry that spread.
+
+## Later: regulation from the run state, over two cycles
+
+With the steered comparator (notes on the model bench's comparator operating points) the
+regulation decks' operating point in the comparator's stop state (the tester 0.1 V above the
+threshold) was not found cleanly: at typical both decks failed true gmin stepping, source stepping
+and the transient operating point, so each woke from VIN = 0, as in ten of the eleven runs of the
+CI run of 2026-12-26 00:53. Copies of the typical deck's operating point converged at once with
+test high, and with the tester 50 mV below the threshold (the run state, cmp high). So each
+regulation now starts there: the tester holds VOUT 50 mV under the expected threshold from the
+operating point until the relay opens at 0.2 us, and the pump runs against it for four clock
+cycles. The probes of all six regulation decks at the three corners converged cleanly (wakes 0).
+
+A waking deck's window started at 2 us, and its means read higher than from the operating point:
+at typical the first whole cycle gave 2.9984 V after a wake and 2.9880 V from the run state (code
+17), at slow 3.0334 V (CI run) and 3.0163 V. A 5 us copy of each run-state deck showed why one cycle
+is a weak figure: the bursts hold whole clock cycles, and at typical the limit cycle alternates
+between a short cycle (0.27 to 0.30 us, 26 to 28 mV peak to peak, means 2.985 to 2.988 V) and a
+long one (0.52 to 0.55 us, 46 to 48 mV, means 2.992 to 2.997 V); its mean over the ten cycles
+from 0.62 to 4.88 us was 2.9922 V. At slow the cycles are alike (3.010 to 3.016 V, 3.0141 V over
+the six from 0.86 to 4.74 us). The window is now two whole cycles, from the first rise of cmp
+after 0.25 us to the third, and its low time is the shorter of the two cycles'.
+
+Bench runs of 2026-12-26 (one corner each, up to seven other ngspice runs on the machine):
+
+| corner | before (wake, one cycle) | run state, one cycle | run state, two cycles |
+|---|---|---|---|
+| typical | 2.9984 V, -0.658 %, 25.7 mV, 634 CPU s | 2.9880 V, -1.009 %, 28.2 mV, 431 s | 2.9938 V, -0.809 %, 48.1 mV, 559 s |
+| slow | 3.0334 V, +0.60 % (CI run) | 3.0163 V, -0.029 %, 53.7 mV, 522 s | 3.0157 V, -0.040 %, 54.1 mV, 696 s |
+| fast | 2.9900 V, -1.47 % (CI run) | 2.9890 V, -1.481 %, 30.9 mV, 531 s | 2.9903 V, -1.515 %, 33.4 mV, 622 s |
+
+(trimmed mean, untrimmed error at code 16, trimmed peak to peak, CPU of the run). At fast one
+regulation stopped at 0.2 ns in both runs and ran again at 0.1 ns. The second cycle costs about as
+much CPU as the wakes saved; the trimmed means now lie -0.21 %, +0.52 % and -0.32 % from 3.00 V.
+
+Open: top_reg and eff, started from their operating point the same way, drew about 6 % more from
+VIN over whole cycles than after a wake, and top_reg's ripple read 48.3 against 52.6 mV (notes on
+CI's CPU budget, round 5). Whether that state also moves these trimmed means was not measured; a
+ripple 4 mV lower would lower a mean by about 2 mV (0.07 %), against the 0.35 % at typical and
+0.56 % at slow by which the waking decks' means read higher.
