@@ -104,9 +104,15 @@ at 2.95 V (.ic), their windows from the first cmp rise after 0.6 us (or 1.2 us f
 than 2 us. The runs took half the CPU (top_reg 282 against 562 s, eff 184 and 215 against 360 s at
 typical), but the figures moved: eff 26.88 % (window from 0.6 us) and 26.85 % (from 1.2 us)
 against 28.61 %, top_reg's supply current 106.2 against 99.8 uA, its ripple 48.3 against 52.6 mV.
-A rail that starts at its operating point draws about 6 % more from VIN over whole cycles than
-one woken from VIN = 0, even a microsecond later; the cause was not found, and a tenth of the
-efficiency row's margin is 1.1 points.
+The rail is the same in both once it regulates: over the last two whole cycles of each (a copy
+of top_reg at typical with every node saved, woken and run to 4.6 us at 0.1 ns, against the same
+deck from its operating point to 2.2 us at 0.2 ns), VIN's current was 105.2 and 106.6 uA, VOUT's
+mean 2.9732 and 2.9738 V and vb2 2.320 and 2.319 V. The figures moved because the limit cycle
+alternates between short and long cycles (0.28 and 0.53 us at typical), whose supply current
+and efficiency differ, and a window of about 2 us holds a different mix of them when it starts
+elsewhere: the woken deck's own window (2.32 to 4.34 us) gave 99.8 uA. A head start would need
+windows that hold whole pairs of cycles; a tenth of the efficiency row's margin is 1.1 points, so
+it was not taken.
 
 What remains is the simulated time of whole-rail transients at the 0.1 or 0.2 ns step that the
 kit's models need (notes on whole-circuit transients that stop with "timestep too small"), times

@@ -92,8 +92,8 @@ Bench runs of 2026-12-26 (one corner each, up to seven other ngspice runs on the
 regulation stopped at 0.2 ns in both runs and ran again at 0.1 ns. The second cycle costs about as
 much CPU as the wakes saved; the trimmed means now lie -0.21 %, +0.52 % and -0.32 % from 3.00 V.
 
-Open: top_reg and eff, started from their operating point the same way, drew about 6 % more from
-VIN over whole cycles than after a wake, and top_reg's ripple read 48.3 against 52.6 mV (notes on
-CI's CPU budget, round 5). Whether that state also moves these trimmed means was not measured; a
-ripple 4 mV lower would lower a mean by about 2 mV (0.07 %), against the 0.35 % at typical and
-0.56 % at slow by which the waking decks' means read higher.
+Started from their operating point the same way, top_reg and eff gave other figures than after a
+wake (eff 26.9 against 28.6 %), but not because the rail's state differed: over two whole cycles at
+the end of each run the two starts gave the same VIN current and VOUT within 1.4 % and 0.6 mV
+(notes on CI's CPU budget, round 5). Their windows of about 2 us held a different mix of short and
+long cycles, which is why this bench's window now holds two whole cycles.
