@@ -269,9 +269,10 @@ that covers it. Figures are from the runs named in the README's results.
    * - Q3
      - The CI budget was already missed, and the second plan adds about half again.
      - high
-     - Each bench's CPU measured and cut as RV6; no row, corner or sample dropped. At 15,436 CPU
-       s the budget is still missed before the second level and soft-start are added: open,
-       signoff/pending ci_cpu.
+     - Each bench's CPU measured and cut as RV6 and RV11; no row, corner or sample dropped. The
+       budget is still missed before the second level and soft-start are added (31,998 CPU s in
+       the CI run of 2026-12-26 14:12; about 24,000 CPU s from each bench's CPU at typical):
+       open, signoff/pending ci_cpu.
      - .ci/run's printed wall and CPU; the README's table of each bench's CPU
    * - Q4
      - The hysteresis budget is missed by its own formula: h follows the code (-8.7 % to
@@ -329,12 +330,17 @@ that covers it. Figures are from the runs named in the README's results.
    * - RV11
      - CI's CPU stays over budget: 15,483 CPU s in the review's clean-clone run against 14,400.
      - medium
-     - Open, and further over: the CI run took 23,705 CPU s and 3042 s. The repair added no
-       whole-rail run, but comp_edge's 27 runs, the comparator bench's 2 ns ramps and trim
-       regulation decks woken from VIN = 0 (the steered comparator's stop-state operating point)
-       cost more than the 0.2 ns step saved on startup, eff and the trim regulations; top_reg and
-       stress stopped at 0.2 ns in CI and stay at 0.1 ns (notes on the whole-rail benches at
-       0.2 ns, and on CI's CPU budget).
+     - Open. The CI run of 2026-12-26 00:53 took 23,705 CPU s and 3042 s: comp_edge's 27 runs,
+       the comparator bench's 2 ns ramps and trim regulation decks woken from VIN = 0 cost more
+       than the 0.2 ns step saved on startup, eff and the trim regulations; top_reg and stress
+       stopped at 0.2 ns in CI and stay at 0.1 ns. Round 5 (notes on CI's CPU budget): each
+       bench's CPU measured at typical; the trim regulations start in the comparator's run state
+       (no deck woke at the corners, 2 of 22 over the samples), comp_edge's tails creep half as
+       far (67 against 88 CPU s), the level-shifter bench takes a 1 ns largest step (6 against
+       173 s); a head start for top_reg and eff was measured and dropped. The CI run of 14:12
+       took 31,998 CPU s and 4097 s on a slower machine (unchanged benches 40 to 75 % longer in
+       wall time); the runs that every row, corner and sample needs sum to about 24,000 CPU s
+       at typical, so the budget stays missed.
      - .ci/run's printed CPU; signoff/pending ci_cpu; the README's table of each bench's runs
    * - Q1
      - A soft-start at half the natural peak leaves no room for the 10 us start-up, and a

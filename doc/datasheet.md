@@ -47,19 +47,19 @@ Min and max are the lowest and highest figure over the three sign-off corners (t
 slow_1p08V_m20C: ss, 1.08 V, -20 C; fast_1p32V_85C: ff, 1.32 V, 85 C), typ is the typical corner's;
 a row that the specification names at one corner has that figure alone. Source: "rail" is the whole
 circuit at transistor level with the pump core extracted and the other blocks schematic; "schematic"
-is a block bench; "model" is the Python model. Run: CI is the .ci/run of 2026-12-26 00:53 on a clean
-clone of commit 3f2dc2a (both configurations SIGNOFF PASS), with the comparator whose hysteresis
+is a block bench; "model" is the Python model. Run: CI is the .ci/run of 2026-12-26 14:12 on a clean
+clone of commit 2ed68ac (both configurations SIGNOFF PASS), with the comparator whose hysteresis
 current is steered.
 
 | parameter | conditions | min | typ | max | unit | limit | source | run |
 |---|---|---|---|---|---|---|---|---|
 | VOUT, code 16 | 10 uA, mean over whole limit cycles | 2.953 | 2.976 | 3.008 | V | 2.76 to 3.24 | rail | CI |
-| VOUT after trim | 10 uA, one whole limit cycle, found code | 2.990 | 2.998 | 3.033 | V | 2.94 to 3.06 | rail | CI |
-| VOUT after trim, 8 mismatch samples | typical, 10 uA | 2.997 | | 3.021 | V | 2.94 to 3.06 | rail | CI |
-| untrimmed error at code 16 | 10 uA, offset included | -1.47 | -0.66 | +0.60 | % | reported | rail | CI |
-| untrimmed error, 8 mismatch samples | typical, 10 uA | -4.63 | | +1.31 | % | reported | rail | CI |
+| VOUT after trim | 10 uA, two whole limit cycles, found code | 2.990 | 2.994 | 3.016 | V | 2.94 to 3.06 | rail | CI |
+| VOUT after trim, 8 mismatch samples | typical, 10 uA | 2.991 | | 3.014 | V | 2.94 to 3.06 | rail | CI |
+| untrimmed error at code 16 | 10 uA, offset included | -1.52 | -0.81 | -0.04 | % | reported | rail | CI |
+| untrimmed error, 8 mismatch samples | typical, 10 uA | -4.73 | | +0.94 | % | reported | rail | CI |
 | ripple, peak to peak | 10 uA, driver static, code 16 | 36.0 | 52.6 | 57.2 | mV | at most 120 | rail | CI |
-| ripple after trim, 8 mismatch samples | typical, 10 uA, found code | 25.5 | | 50.0 | mV | at most 120 (own row) | rail | CI |
+| ripple after trim, 8 mismatch samples | typical, 10 uA, found code, two whole cycles | 29.4 | | 50.1 | mV | at most 120 (own row) | rail | CI |
 | supply current | 10 uA | | 99.8 | | uA | at most 200 | rail | CI |
 | efficiency | 20 uA | 22.2 | 28.6 | 37.6 | % | at least 18 (25 at typical, stretch) | rail | CI |
 | efficiency, model | 20 uA | 24.0 | 28.3 | 32.6 | % | within 15 % of the rail | model | CI |
@@ -72,7 +72,7 @@ current is steered.
 | trim step, of the divider ratio | each code | 0.58 | | 0.60 | % | | schematic | CI |
 | test-mode tap offset | test = 1, codes 5 and 26 | 0.49 | 0.53 | 0.57 | % | | schematic | divider bench, typical |
 | unburned pins (code 0) | | -8.71 | -8.67 | -8.62 | % | at most -8 (own row) | schematic | CI |
-| level-shifter delay | 1.2 V logic to drv, 2 pF, worst edge | 3.25 | 3.70 | 5.59 | ns | at most 20 | schematic | CI |
+| level-shifter delay | 1.2 V logic to drv, 2 pF, worst edge | 3.30 | 3.70 | 5.21 | ns | at most 20 | schematic | CI |
 | comparator headroom | 0.6 V common mode, VIN 1.08 V | 100 | 152 | 164 | mV | at least 0 | schematic | CI |
 | comparator hysteresis at VOUT | codes 0, 16 and 31 | 11.0 | 14.2 to 17.0 | 21.2 | mV | 10 to 25 (own rows) | schematic, with the divider | CI |
 | comparator hysteresis at VOUT, 8 mismatch samples | typical, codes 0, 16 and 31 | 13.9 | | 17.8 | mV | 10 to 25 (own rows) | schematic, with the divider | CI |
@@ -149,16 +149,15 @@ corner. After trim, the regulated mean differs from 3.00 V by these parts, each 
 | tap residual of the three-code approach (near-threshold decisions, one code) | 0 to 0.60 % in those parts | low |
 | overshoot: the pump runs whole clock cycles after cmp falls (comparator delay 16.5 to 25.7 ns) | included in the measured means | high |
 | comparator noise, 3 sigma (model bench, estimate) | 0.13 % (1.25 to 1.27 mV rms at VOUT) | either |
-| one limit cycle against the next (each burst holds whole clock cycles) | about 0.3 % (two windows at typical, notes on the trim bench's CPU) | either |
+| one limit cycle against the next (each burst holds whole clock cycles; short and long cycles alternate at typical) | 2.985 to 2.997 V over ten cycles at typical, code 17 (0.4 %); the trimmed figure is the mean of two whole cycles (notes on the trim bench's CPU) | either |
 
 The offset is half a step plus half the hysteresis, so the terms of the two signs cancel on
-average. The measured trimmed means lie -0.35 % to +1.11 % from 3.00 V at the corners and -0.11 %
-to +0.70 % over the eight mismatch samples (CI run). The slow corner's +1.11 % lies outside the
-+-1 % that the terms above allow, though within the specification's +-2 %: its trimmed cycle was
-50.9 mV peak to peak (38.4 mV with the comparator before), which likely lifts a cycle's mean
-above the lower threshold by more than the terms' estimate, and the search runs at 27 C and 1.20 V, so the corners' means also carry the
-threshold's drift with temperature and supply. It stays listed (signoff/pending
-trim_centre_slow).
+average. The measured trimmed means, each over two whole limit cycles, lie -0.32 % to +0.52 % from
+3.00 V at the corners and -0.30 % to +0.45 % over the eight mismatch samples (CI run), within the
++-1 % that the terms above allow. The search runs at 27 C and 1.20 V, so the corners' means also
+carry the threshold's drift with temperature and supply: the slow corner's is the highest. In
+the CI run before, whose windows were one cycle and whose regulation decks mostly woke from
+VIN = 0, the slow corner read +1.11 %.
 
 ## Plots
 

@@ -74,12 +74,13 @@ up to seven other ngspice runs on the 8-core machine), to see where the CPU goes
 | trim | 559 (typical), 696 (slow), 622 (fast), about 870 a sample (samples 1 and 2) | 11 | about 7,500 |
 | model | 816 | 3 | about 2,450 |
 | startup | 681 | 3 | about 2,040 |
-| stress | see the README | 3 | |
+| stress | 1314 | 3 | about 3,940 |
 | comp (its two decks) | 283 | 3 corners, 8 samples | about 2,000 |
 | comp_edge | 67 (typical), 80 (fast) | 27 | about 1,900 |
 | top_reg | 562 | 3 | about 1,690 |
 | eff | 360 | 3 | about 1,080 |
 | shutdown | 874 (typical) | 1 | about 870 |
+| pump (signoff/ar_pump.toml) | 172 | 9 | about 1,550 |
 | divider | 145 | 3 | 435 |
 | unburned | 36 | 3 | 108 |
 
@@ -116,6 +117,14 @@ it was not taken.
 
 What remains is the simulated time of whole-rail transients at the 0.1 or 0.2 ns step that the
 kit's models need (notes on whole-circuit transients that stop with "timestep too small"), times
-the runs that every row, corner and sample needs. From the table the sum comes to about 22,000
-CPU s before the pump configuration's nine runs, so CI cannot fit 14,400 CPU s without dropping
-rows, corners or samples, which this issue rules out; the figure of the CI run is in the README.
+the runs that every row, corner and sample needs. From the table the sum comes to about 24,000
+CPU s before the pump configuration's nine runs, so CI does not fit 14,400 CPU s with these
+benches, and no lever measured so far closes that gap without dropping rows, corners or samples,
+which this issue rules out.
+
+The CI run of 2026-12-26 14:12 (clean clone of 2ed68ac) ended SIGNOFF PASS in both configurations
+and took 4097 s of wall time and 31,998 CPU s. The machine was slower than in the run of 00:53:
+benches that did not change took 40 to 75 % longer in wall time (stress 2220 to 2455 s against
+1454 to 1585 s, the comparator bench 174 to 227 s a deck against 99 to 120 s), so the two sums do
+not compare; the cuts above are each measured against the bench as it was, on the same machine.
+ci_cpu stays listed.

@@ -50,5 +50,10 @@ The CI run of 2026-12-25 23:46 (clean clone of 7b43851) showed it beyond the mod
 - comp_edge starts each transient in test mode (notes on the steered comparator's stops).
 - The plots' threshold bench (benches/plot_trim.sp, outside CI) failed the same way at slow in
   `make plots` of 2026-12-26 and now holds its comparator load in test mode like the divider bench.
-  The unburned-code bench, whose comparator load also sits with test low, found its operating
-  points in both CI runs and was left as it is.
+  The unburned-code bench, whose comparator load also sits with test low, was left as it is; in
+  the CI run of 2026-12-26 14:12 the sign-off noted that its operating point at typical and slow
+  came from the transient fallback, which finished, and the unburned code's ratio agreed with
+  code 0's within 0.02 % at each corner.
+- Later, the trim bench's regulation decks start in the comparator's run state (the tester below
+  the threshold), whose operating point converged at the three corners; in the CI run of
+  2026-12-26 14:12 2 of 22 regulation decks woke (notes on the trim bench's CPU).

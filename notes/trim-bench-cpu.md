@@ -97,3 +97,7 @@ wake (eff 26.9 against 28.6 %), but not because the rail's state differed: over 
 the end of each run the two starts gave the same VIN current and VOUT within 1.4 % and 0.6 mV
 (notes on CI's CPU budget, round 5). Their windows of about 2 us held a different mix of short and
 long cycles, which is why this bench's window now holds two whole cycles.
+
+In the CI run of 2026-12-26 14:12 (clean clone of 2ed68ac) the corners gave the figures above, and
+the samples 2.991 to 3.014 V (-0.30 % to +0.45 %), 29.4 to 50.1 mV peak to peak; 2 of the 22
+regulation decks woke (code 16 in samples 5 and 8), and the search decks of samples 1 and 5.
