@@ -28,8 +28,9 @@ xclt out 0 cparasitic c=20f
 .control
 * ramp with in high: out follows the rail once it passes 1 V; then one falling and one rising edge
 * largest step 1 ns: the edges set their own short steps; without it ngspice takes the 20 ps print
-* step as its largest, 400,000 points a transient. The bench took 173 CPU s at typical so and 6 s
-* at 1 ns, with the delay 3.697 against 3.700 ns and the rising edge's charge 6.13 against 5.77 pC
+* step as its largest, 400,000 points a transient. The bench took 173 CPU s at typical that way,
+* and 6 s at 1 ns, with the delay 3.697 against 3.700 ns and the rising edge's charge 6.13
+* against 5.77 pC
 tran 20p 8u 0 1n
 let lag = v(vout) - v(out)
 meas tran ramp_lag max lag from=1u to=5u

@@ -5,8 +5,8 @@ rtl/ar_trim.sv (Icarus, through d_cosim) searches the code, which is read from t
 regulation runs at the corner's VIN and temperature in two more ngspice processes side by side,
 one with the found code on the fuse pins (the trimmed VOUT over two whole limit cycles) and one
 with the nominal code 16 (the untrimmed error over two whole cycles). ngspice pauses at each edge
-of cmp, so each window ends with its second cycle. Every deck includes the same header, whose fixed seed
-gives the same mismatch draw, so a sample is trimmed and measured as one part.
+of cmp, so each window ends with its second cycle. Every deck includes the same header, whose
+fixed seed gives the same mismatch draw, so a sample is trimmed and measured as one part.
 
 Each deck starts from its operating point with the supplies, en and the tester up, so the divider
 starts settled: no wake, and no wait for the tap's 0.6 us time constant. In the regulation the
@@ -92,15 +92,14 @@ RETRY_STEPS = (0.1e-9, 0.07e-9)
 SEARCH_STEP = 2e-9
 SEARCH_RETRY_STEP = 0.5e-9
 READ_BEFORE = 5e-9          # sar holds the code a clock cycle before done rises
-# Each regulation measures CYCLES whole limit cycles, from the first rise of cmp after WINDOW_FROM
-# to the third. The bursts hold whole clock cycles, and at typical the limit cycle alternates
+# Each regulation measures two whole limit cycles, from the first rise of cmp after WINDOW_FROM to
+# the third (w_t1, w_tm and w_t2 in WINDOW_NAMES, a fall in each cycle). The bursts hold whole clock cycles, and at typical the limit cycle alternates
 # between a short and a long one (0.27 us at 26 mV and 0.52 us at 47 mV peak to peak, means
 # 2.986 and 2.994 V, code 17), so one cycle's mean depended on which came first; the two-cycle
 # window gave 2.9938 V, against 2.9922 V over ten cycles (notes on the trim bench's CPU). ngspice
 # pauses at each edge of cmp (stop when, then resume), so each window ends with its last cycle,
 # however long: trimmed cycles took 0.28 to 1.15 us at 10 uA, and 1.66 us in mismatch sample 8
 # (notes on a mismatch sample's limit cycle that does not fit its window).
-CYCLES = 2
 # the longest regulation: a window whose last rise has not come by then fails the run
 STOP = 8e-6
 TESTER_TOLERANCE = 0.01     # V: the tester must hold VOUT this close to 3.00 V in the search
@@ -195,7 +194,7 @@ def window(half, start=WINDOW_FROM):
     return [
         f"meas tran w_t1 when v(cmp)={number(half)} rise=1 td={number(start)}",
         f"meas tran w_tm when v(cmp)={number(half)} rise=2 td={number(start)}",
-        f"meas tran w_t2 when v(cmp)={number(half)} rise={CYCLES + 1} td={number(start)}",
+        f"meas tran w_t2 when v(cmp)={number(half)} rise=3 td={number(start)}",
         f"meas tran w_fall when v(cmp)={number(half)} fall=1 td=$&w_t1",
         f"meas tran w_fall2 when v(cmp)={number(half)} fall=2 td=$&w_t1",
         "meas tran w_mean avg v(vout) from=$&w_t1 to=$&w_t2",
@@ -221,11 +220,11 @@ def resume_until(condition, holds):
 
 
 def whole_cycles_from_here(half):
-    """Pause at the (CYCLES + 1)th rise of cmp from here: low and high that many times, so that a
-    cmp already high here waits for its next fall before the first rise counts."""
+    """Pause at the third rise of cmp from here: low and high three times, so that a cmp already
+    high here waits for its next fall before the first rise counts."""
     low = [f"v(cmp) < {number(half)}", f"v(cmp){LAST} lt {number(half)}"]
     high = [f"v(cmp) > {number(half)}", f"v(cmp){LAST} gt {number(half)}"]
-    return [*resume_until(*low), *resume_until(*high)] * (CYCLES + 1)
+    return [*resume_until(*low), *resume_until(*high)] * 3
 
 
 def search_control(vlogic, settle, step=SEARCH_STEP, wake=False):
@@ -271,8 +270,8 @@ def expected_threshold(found, code):
 def regulation(vdd, temp, fuses, expected, step, wake=False):
     """The regulation at the corner: VIN, en and the code on the fuse pins (fuses, LSB first) from
     the operating point, test low; the tester holds VOUT below the expected threshold, so that the
-    comparator starts in its run state, until the relay opens at RELAY_OPEN, and CYCLES whole
-    limit cycles are measured from WINDOW_FROM. With wake, VIN, en, the pins and the tester ramp
+    comparator starts in its run state, until the relay opens at RELAY_OPEN, and two whole limit
+    cycles are measured from WINDOW_FROM. With wake, VIN, en, the pins and the tester ramp
     from 0 and the times are the WAKE ones."""
     half = vdd / 2
     below = number(expected - HOLD_BELOW)
