@@ -93,10 +93,11 @@ SEARCH_STEP = 2e-9
 SEARCH_RETRY_STEP = 0.5e-9
 READ_BEFORE = 5e-9          # sar holds the code a clock cycle before done rises
 # Each regulation measures two whole limit cycles, from the first rise of cmp after WINDOW_FROM to
-# the third (w_t1, w_tm and w_t2 in WINDOW_NAMES, a fall in each cycle). The bursts hold whole clock cycles, and at typical the limit cycle alternates
-# between a short and a long one (0.27 us at 26 mV and 0.52 us at 47 mV peak to peak, means
-# 2.986 and 2.994 V, code 17), so one cycle's mean depended on which came first; the two-cycle
-# window gave 2.9938 V, against 2.9922 V over ten cycles (notes on the trim bench's CPU). ngspice
+# the third (w_t1, w_tm and w_t2 in WINDOW_NAMES, a fall in each cycle). The bursts hold whole
+# clock cycles, and at typical the limit cycle alternates between a short and a long one (0.27 us
+# at 26 mV and 0.52 us at 47 mV peak to peak, means 2.986 and 2.994 V, code 17), so one cycle's
+# mean depended on which came first; the two-cycle window gave 2.9938 V, against 2.9922 V over ten
+# cycles (notes on the trim bench's CPU). ngspice
 # pauses at each edge of cmp (stop when, then resume), so each window ends with its last cycle,
 # however long: trimmed cycles took 0.28 to 1.15 us at 10 uA, and 1.66 us in mismatch sample 8
 # (notes on a mismatch sample's limit cycle that does not fit its window).
