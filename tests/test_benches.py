@@ -1,5 +1,5 @@
-"""The whole-rail decks' own measurements (top_reg, eff, startup) and the model bench's rail run,
-on stand-in sources: their windows close at cmp edges, the run ends there, and a window that
+"""The whole-rail decks' own measurements (top_reg, eff, startup, sleep) and the model bench's rail
+run, on stand-in sources: their windows close at cmp edges, the run ends there, and a window that
 does not close, or a rail that does not settle, prints no figure."""
 import re
 import subprocess
@@ -69,7 +69,7 @@ def run_deck(tmp_path, name, sources):
     assert done.returncode == 0, text
     spicerun.check_errors(text, deck)
     return spicerun.parse_values("\n".join(line for line in text.splitlines()
-                                           if re.fullmatch(r"[a-z_]+ = \S+", line.strip())), name), text
+                                           if re.fullmatch(r"[a-z][a-z0-9_]* = \S+", line.strip())), name), text
 
 
 # VIN's source drives 1 kOhm: 1.2 mA out of it, 1.44 mW from it
@@ -255,3 +255,32 @@ def test_model_rail_deck_writes_figures_only_where_its_window_closed():
     guard = max(k for k, line in enumerate(control[:write]) if line == "if ok")
     assert all(line != "end" for line in control[guard:write])
     assert control[write + 1] == "end"
+
+
+def sleep_circuit(vref=True):
+    """VIN at 1.32 V draws 1 uA, 0.5 uA into the in pin's grounded source and a load that steps
+    from 1 to 2 uA at 35 ms; vref at 0.6 V draws 0.2 uA; each boost latch holds its own ya and
+    yb."""
+    boost = [".subckt boost g va=0 vb=0", "Vya ya g {va}", "Vyb yb g {vb}", ".ends boost"]
+    clkdrv = [".subckt clkdrv g", "Xbo1 g boost va=1.25 vb=0.05", "Xbo2 g boost va=1.1 vb=0.2", ".ends clkdrv"]
+    top = [".subckt top g", "Xdrv g clkdrv", ".ends top"]
+    sources = ["Xdut 0 top", "Vin vin 0 1.32", "Rload vin 0 1.32Meg", "Rback vin in 2.64Meg",
+               "Iload vin 0 pwl(0 1u 35m 1u 35.0001m 2u)", "Vinp in 0 0", "Vck ck 0 0", "Ven en 0 0",
+               "Vtest test 0 0"]
+    if vref:
+        sources += ["Vref vref 0 0.6", "Rref vref 0 3Meg"]
+    return [*boost, *clkdrv, *top, *sources]
+
+
+def test_sleep_sums_the_sources_into_the_ip(tmp_path):
+    values, _ = run_deck(tmp_path, "sleep", sleep_circuit())
+    # 1.5 uA and the load from VIN, 0.5 uA back into in's source, 0.2 uA from vref; the load is
+    # 1 uA over the window's first half and 2 uA over its second
+    assert values["i_sleep_na"] == pytest.approx(1200 + 1500, abs=1)
+    assert values["i_sleep_drift_na"] == pytest.approx(1000, abs=1)
+    assert (values["ya1_v"], values["yb1_v"], values["ya2_v"], values["yb2_v"]) == pytest.approx((1.25, 0.05, 1.1, 0.2))
+
+
+def test_sleep_without_a_source_fails(tmp_path):
+    with pytest.raises(SpiceError, match="invalid"):
+        run_deck(tmp_path, "sleep", sleep_circuit(vref=False))
