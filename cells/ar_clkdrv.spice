@@ -65,14 +65,14 @@ Xe1 e1b x1 f1 vg vss ar_clkdrv_nand wn=1u wp=1u
 Xe1i e1b e1 vg vss ar_clkdrv_inv wn=1.5u wp=3u
 Xe1j e1 e1c vg vss ar_clkdrv_inv wn=5u wp=10u
 Xe1k e1c e1d vg vss ar_clkdrv_inv wn=5u wp=10u
-Xbo1 e1d e1c b1n vb2 vss ar_clkdrv_boost
+Xbo1 e1d e1c enb b1n vb2 vss ar_clkdrv_boost
 
 * boost phase 2
 Xe2 e2b x2 f2 vg vss ar_clkdrv_nand wn=1u wp=1u
 Xe2i e2b e2 vg vss ar_clkdrv_inv wn=1.5u wp=3u
 Xe2j e2 e2c vg vss ar_clkdrv_inv wn=5u wp=10u
 Xe2k e2c e2d vg vss ar_clkdrv_inv wn=5u wp=10u
-Xbo2 e2d e2c b2n vb2 vss ar_clkdrv_boost
+Xbo2 e2d e2c enb b2n vb2 vss ar_clkdrv_boost
 
 * doubled boost supply vb2, about 2 vin, from a cross-coupled doubler clocked by ck while en = 1,
 * not by the comparator: it keeps vb2 full between bursts. Its two drive phases are complementary,
@@ -155,11 +155,15 @@ Xfp q g s vdd sg13_lv_pmos w=0.15u l=0.13u
 
 * boost output stage on vb2: a level shifter from the vin-domain window (e high inside it) and
 * two vb2 inverters. The output sees under 0.5 pF through the boost caps, so it is small
-.subckt ar_clkdrv_boost e eb b vb2 vss
+.subckt ar_clkdrv_boost e eb enb b vb2 vss
 Xna ya e vss vss sg13_hv_nmos w=2u l=0.6u
 Xnb yb eb vss vss sg13_hv_nmos w=2u l=0.6u
 Xpa ya yb vb2 vb2 sg13_hv_pmos w=0.5u l=0.5u
 Xpb yb ya vb2 vb2 sg13_hv_pmos w=0.5u l=0.5u
+* rest state in shutdown: e and eb both sit at the dead gated rail, so yb is held low as eb holds
+* it between bursts; left to leakage, xpb wins within milliseconds at 85 C and ya settles near
+* half of vb2, where the inverter below conducts
+Xnr yb enb vss vss sg13_hv_nmos w=0.3u l=0.6u
 Xip pg ya vb2 vb2 sg13_hv_pmos w=3u l=0.5u
 Xin pg ya vss vss sg13_hv_nmos w=1.5u l=0.6u
 Xop b pg vb2 vb2 sg13_hv_pmos w=20u l=0.5u ng=2
