@@ -4,9 +4,10 @@ whole rail regulating at code 16 into 20 uA, driver static
 .include rail_clock.inc
 .param rload=150k tstart=2u tlate=3.8u tstop=5u
 
-Vin vin_s 0 pwl(0 0 0.2u {vdd})
+* VIN and en are up from the operating point
+Vin vin_s 0 {vdd}
 Rin vin_s vin 0.5
-Ven en_s 0 pwl(0 0 0.3u 0 0.35u {vdd})
+Ven en_s 0 {vdd}
 Ren en_s en 1k
 Rinp 0 in 1k
 
@@ -14,14 +15,13 @@ Xdut vin 0 en test ck ckb vref in trim0 trim1 trim2 trim3 trim4 sar0 sar1 sar2 s
 * 20 uA at 3.0 V
 Rload vout 0 {rload}
 
-* the rail starts at 2.95 V; the divider's VOUT discharge, on while en is low, takes it to about
-* 2.67 V before en rises (notes on the benches' head start); at 20 uA the first burst ends near 1.6 us
+* the rail starts just below its threshold with every other node at its operating point, so it
+* regulates from the first burst and its limit cycle has settled by 2 us at every corner; after a
+* wake the limit cycle settles only some 6 us after en at slow (notes on the efficiency windows)
 .ic v(vout)=2.95
-* largest step 0.2 ns: with the comparator that decides once, every figure of this bench moved
-* by under a tenth of its margin between 0.1 and 0.2 ns at each corner, and no run stopped
-* (notes on the whole-rail benches at 0.2 ns); a larger step lets a Newton iterate diverge at
-* an edge (kit notes)
-.tran 1n {tstop} 0 0.2n
+* largest step 0.1 ns, as the model bench's rail run: at 0.2 ns a boost latch's edge stopped a
+* wake of this deck at fast (kit notes on stops)
+.tran 1n {tstop} 0 0.1n
 .save v(vout) v(cmp) i(Vin) v(vin_s)
 .csparam vhalf={vdd/2} tstart={tstart} tlate={tlate} tend={tstop*(1-1e-6)} rload={rload}
 

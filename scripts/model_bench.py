@@ -45,7 +45,7 @@ MAX_STEP = 0.1e-9
 # pump run, in clock cycles: settle, measure, step, settle, measure, gap, settle, measure
 PUMP_CYCLES = {"first": (14, 20), "second": (30, 36), "gap": (46, 52)}
 # rail run: whole limit cycles from the first cmp rise after RAIL_START to the first after RAIL_LATE
-RAIL_START, RAIL_LATE, RAIL_STOP = 1.5e-6, 3.8e-6, 5.0e-6
+RAIL_START, RAIL_LATE, RAIL_STOP = 2.0e-6, 3.8e-6, 5.0e-6
 # budget values (architecture, ripple budget): comparator delay, whole loop delay
 T_COMPARATOR = 30e-9
 T_LOOP = 60e-9
@@ -273,15 +273,15 @@ def rail_deck(vdd, rload=VOUT / I_LOAD):
         f'.include "{TOP}"',
         f'.include "{PINS}"',
         f'.include "{CLOCK}"',
-        f"Vin vin_s 0 pwl(0 0 0.2u {number(vdd)})",
+        f"Vin vin_s 0 {number(vdd)}",
         "Rin vin_s vin 0.5",
-        f"Ven en_s 0 pwl(0 0 0.3u 0 0.35u {number(vdd)})",
+        f"Ven en_s 0 {number(vdd)}",
         "Ren en_s en 1k",
         "Rinp 0 in 1k",
         "Xdut vin 0 en test ck ckb vref in trim0 trim1 trim2 trim3 trim4 sar0 sar1 sar2 sar3 sar4 vout drv cmp "
         "adaptrail",
         f"Rload vout 0 {number(rload)}",
-        # the rail starts just below its threshold, as in benches/eff.sp
+        # the rail starts just below its threshold from its operating point, as in benches/eff.sp
         ".ic v(vout)=2.95",
     ]
     half = number(vdd / 2)

@@ -238,7 +238,7 @@ def page(eff, model_pct, model_range, startup_found, startup_deck, thresholds, r
         "",
         "## Efficiency against load (plot_efficiency.png)",
         "",
-        f"The whole rail at {TYPICAL}, code 16, from 2.95 V as benches/eff.sp, into a resistor that draws the"
+        f"The whole rail at {TYPICAL}, code 16, from 2.95 V and its operating point as benches/eff.sp, into a resistor that draws the"
         " load at 3.0 V (benches plot_eff_5 to plot_eff_40, scripts/plots_bench.py eff, 0.1 ns largest step):"
         " output power in the load against the power from VIN's source, averaged from a cmp rise to a later cmp"
         " rise. The curve is the behavioural model (model/adaptrail_model.py, burst operation at VOUT = 3.0 V)"

@@ -2,10 +2,11 @@
 scripts/plots.py applies to their waveforms.
 
     python3 scripts/plots_bench.py eff LOAD_UA START_US STOP_US
-        the whole rail into a resistor that draws LOAD_UA at 3.0 V, from just below its threshold
-        (as benches/eff.sp), to STOP_US with a 0.1 ns largest step; VOUT, cmp, VIN's current and
-        VIN's source written to eff_wave.txt, and the efficiency over whole limit cycles, from the
-        first cmp rise after START_US to the last one, printed and written to eff_figures.txt.
+        the whole rail into a resistor that draws LOAD_UA at 3.0 V, from its operating point just
+        below its threshold (as benches/eff.sp), to STOP_US with a 0.1 ns largest step; VOUT, cmp,
+        VIN's current and VIN's source written to eff_wave.txt, and the efficiency over whole limit
+        cycles, from the first cmp rise after START_US to the last one, printed and written to
+        eff_figures.txt.
     python3 scripts/plots_bench.py model
         the model bench's pump run (VOUT held at 2.8 V and 3.1 V, then a burst gap) and its
         comparator run (static currents), then the model's rail parameters as

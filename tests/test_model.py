@@ -213,10 +213,12 @@ def test_pump_line_in_the_bench_sign_convention():
 
 
 def test_rail_window_must_close_in_time():
-    rail = {"t1": 1.6e-6, "t2": 3.9e-6, "pout_avg": 60e-6, "pin_avg": 200e-6}
+    rail = {"t1": 2.1e-6, "t2": 3.9e-6, "pout_avg": 60e-6, "pin_avg": 200e-6}
     assert model_bench.whole_cycles(rail) == pytest.approx(30.0)
     with pytest.raises(SpiceError, match="limit cycles"):
         model_bench.whole_cycles({**rail, "t2": 5.5e-6})
+    with pytest.raises(SpiceError, match="limit cycles"):
+        model_bench.whole_cycles({**rail, "t1": 1.9e-6})
 
 
 def test_pump_plates_from_an_extraction():
@@ -279,7 +281,7 @@ def bench_inputs(tap_density=200e-9):
     frequency = np.geomspace(1e3, 1e9, 121)
     noise = np.column_stack([frequency, np.full_like(frequency, 1e-6)])
     tap = np.column_stack([frequency[:61], np.full(61, tap_density)])
-    rail = {"t1": 1.6e-6, "t2": 3.9e-6, "pout_avg": 60e-6, "pin_avg": 200e-6, "vout_mean": 3.01,
+    rail = {"t1": 2.1e-6, "t2": 3.9e-6, "pout_avg": 60e-6, "pin_avg": 200e-6, "vout_mean": 3.01,
             "vout_max": 3.05, "vout_min": 2.98, "duty_sim": 0.45}
     return pump, comp, noise, tap, sweep(3.003), sweep(2.997)[::-1], rail, CASES / "model_pump.spice", 1.2, 27.0
 
