@@ -20,6 +20,6 @@ Rload vout 0 300k
 * ends 0.5 us after the second wake: its largest voltages lie within 0.25 us of it
 * largest step 0.1 ns (kit notes, simulation stops): at 0.2 ns this bench held its figures in
 * bench runs, but stopped in the CI run of 2026-12-25 23:46 with the landed comparator (notes
-* on the whole-rail benches at 0.2 ns)
+* on the whole-rail benches at 0.2 ns); a run that stops at 0.1 ns is run again at 0.07 ns
 .tran 1n 10.5u 0 0.1n
 .end

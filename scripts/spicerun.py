@@ -149,6 +149,32 @@ def run(deck, log=None, folder=None, check=check_errors):
     return text
 
 
+def stopped(text):
+    """True where the log's first error is a stop for a too small step. What follows it (the
+    abort, measurements that found no crossing in the shortened run) comes from the stop."""
+    for line in text.splitlines():
+        if ERROR_LINE.search(line):
+            return bool(re.search(r"(?i)timestep too small", line))
+    return False
+
+
+def run_with_retries(folder, name, steps, deck_at):
+    """Run the deck that deck_at(step) writes at each step in turn until one finishes; a run that
+    stopped for a too small step goes on to the next, any other failure and a stop at the last step
+    raise. Returns the log's text and the number of runs that stopped."""
+    folder = Path(folder)
+    log = folder / f"{name}.log"
+    for retries, step in enumerate(steps):
+        try:
+            return run(deck_at(step), log, folder), retries
+        except SpiceError:
+            text = log.read_text(errors="replace") if log.exists() else ""
+            # the sign-off voids a run whose output quotes an ngspice error, so a retry is told
+            # by the bench's own figures alone
+            if step == steps[-1] or not stopped(text):
+                raise
+
+
 def parse_values(text, source="input"):
     """{name: value} of text in which every non-blank line is 'name = number'. A line of any other
     form, a repeated name or a value that is not finite raises SpiceError."""

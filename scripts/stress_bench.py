@@ -11,6 +11,9 @@ from spicerun import SpiceError  # noqa: E402
 ROOT = Path(__file__).resolve().parent.parent
 STIMULUS = ROOT / "benches" / "stress.sp"
 FIGURES = "stress_figures.txt"
+# a run that stops for a too small step is run once more with this largest step, which took the
+# failing whole-rail decks through the edge where they stopped (kit notes on stops)
+RETRY_STEP = 0.07e-9
 
 MOS_TERMINALS = ("d", "g", "s", "b")
 KIT_DEVICES = {
@@ -158,11 +161,31 @@ def control(devices):
     return lines
 
 
-def transient_stop(body):
+def transient_card(body):
     cards = [line.split() for line in body if re.match(r"(?i)\s*\.tran\b", line)]
     if len(cards) != 1 or len(cards[0]) < 3:
         raise SpiceError("the stimulus needs exactly one '.tran step stop' line")
-    return spicerun.spice_number(cards[0][2])
+    return cards[0]
+
+
+def transient_stop(body):
+    return spicerun.spice_number(transient_card(body)[2])
+
+
+def largest_step(body):
+    """The .tran line's largest step, or None where it gives none."""
+    card = transient_card(body)
+    return spicerun.spice_number(card[4]) if len(card) > 4 else None
+
+
+def with_largest_step(body, step):
+    """The body with its .tran line's largest step set to step (a start of 0 added where it gives
+    none); step None leaves the body as it is."""
+    if step is None:
+        return list(body)
+    card = transient_card(body)
+    fields = [*card[:4], *["0"] * (4 - len(card[:4]))][:4] + [f"{step:.6g}", *card[5:]]
+    return [" ".join(fields) if re.match(r"(?i)\s*\.tran\b", line) else line for line in body]
 
 
 def largest(index, device, values):
@@ -198,8 +221,12 @@ def measure(stimulus, folder, header=None, netlist=None):
 
     folder = Path(folder)
     (folder / FIGURES).unlink(missing_ok=True)
-    deck = spicerun.write_deck(folder / "stress_run.sp", title, body, control(devices), header, netlist)
-    log = spicerun.run(deck, folder / "stress_run.log")
+    own = largest_step(body)
+    steps = (None, RETRY_STEP) if own is None or own > RETRY_STEP else (None,)
+    log, retries = spicerun.run_with_retries(
+        folder, "stress_run", steps,
+        lambda step: spicerun.write_deck(folder / "stress_run.sp", title, with_largest_step(body, step),
+                                         control(devices), header, netlist))
     temperature = os.environ.get("SIGNOFF_TEMP")
     ran = re.findall(r"Doing analysis at TEMP = (\S+)", log)
     if temperature and not any(abs(float(value) - float(temperature)) < 0.01 for value in ran):
@@ -214,7 +241,7 @@ def measure(stimulus, folder, header=None, netlist=None):
 
     with open(folder / "stress_devices.txt", "w") as table:
         table.writelines(table_lines(devices, values, values["stress_end"]))
-    return devices, found
+    return devices, found, retries
 
 
 def table_lines(devices, values, end):
@@ -233,7 +260,7 @@ def table_lines(devices, values, end):
 def main():
     stimulus = Path(sys.argv[1]) if len(sys.argv) > 1 else STIMULUS
     try:
-        devices, found = measure(stimulus, spicerun.setting("SIGNOFF_DIR"))
+        devices, found, retries = measure(stimulus, spicerun.setting("SIGNOFF_DIR"))
     except SpiceError as error:
         print(f"stress_bench: {error}", file=sys.stderr)
         return 1
@@ -242,6 +269,7 @@ def main():
         count = sum(device.kind == kind for device in devices)
         print(f"{kind}_max_v = {volts:.4f}")
         print(f"# {kind} worst: {name} {label}, of {count} device{'s' * (count != 1)}")
+    print(f"stress_retries = {retries}")
     return 0
 
 

@@ -32,7 +32,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import spicerun  # noqa: E402
-from spicerun import SpiceError  # noqa: E402
+from spicerun import SpiceError, run_with_retries  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 STIMULUS = ROOT / "benches" / "trim.sp"
@@ -439,36 +439,11 @@ def regulate(folder, title, body, vdd, temp, code, expected, which, header=None,
     return retries, wake
 
 
-def run_with_retries(folder, name, steps, deck_at):
-    """Run the deck that deck_at(step) writes at each step in turn until one finishes; a run that
-    stopped for a too small step goes on to the next, any other failure and a stop at the last step
-    raise. Returns the log's text and the number of runs that stopped."""
-    log = folder / f"{name}.log"
-    for retries, step in enumerate(steps):
-        try:
-            return spicerun.run(deck_at(step), log, folder), retries
-        except SpiceError:
-            text = log.read_text(errors="replace") if log.exists() else ""
-            # the sign-off voids a run whose output quotes an ngspice error, so the retry is
-            # told by its figures regulation_retries and search_retries alone
-            if step == steps[-1] or not stopped(text):
-                raise
-
-
 def check_temperatures(text, temp):
     """Every analysis, and each resume of a paused one, ran at temp."""
     found = [float(value) for value in re.findall(r"Doing analysis at TEMP = (\S+)", text)]
     if not found or any(abs(value - temp) > 0.01 for value in found):
         raise SpiceError(f"ngspice ran at {found} C, not {temp} C")
-
-
-def stopped(text):
-    """True where the log's first error is a stop for a too small step. What follows it (the
-    abort, measurements that found no crossing in the shortened run) comes from the stop."""
-    for line in text.splitlines():
-        if spicerun.ERROR_LINE.search(line):
-            return bool(re.search(r"(?i)timestep too small", line))
-    return False
 
 
 def main():

@@ -225,6 +225,17 @@ def test_stimulus_without_one_transient_fails():
     assert stress_bench.transient_stop([".tran 0.1n 25n"]) == pytest.approx(25e-9)
 
 
+def test_largest_step_is_set_on_the_transient_line():
+    body = ["xdut a b cell", ".tran 1n 10u 0 0.1n"]
+    assert stress_bench.largest_step(body) == pytest.approx(0.1e-9)
+    assert stress_bench.with_largest_step(body, 0.07e-9) == ["xdut a b cell", ".tran 1n 10u 0 7e-11"]
+    assert stress_bench.with_largest_step(body, None) == body
+    # a start and a largest step are added where the line gives none
+    assert stress_bench.largest_step([".tran 0.1n 25n"]) is None
+    assert stress_bench.with_largest_step([".tran 0.1n 25n"], 0.05e-9) == [".tran 0.1n 25n 0 5e-11"]
+    assert stress_bench.with_largest_step([".tran 0.1n 25n 1n"], 0.05e-9) == [".tran 0.1n 25n 1n 5e-11"]
+
+
 def test_odd_node_name_fails():
     device = Device("x1", "cap_cmim", "cmim", ("a+b", "0"))
     with pytest.raises(SpiceError, match="can't be named"):
@@ -258,7 +269,7 @@ def test_ngspice_run_gives_the_known_largest_voltages(signoff_environment):
     done = bench(signoff_environment, STIMULUS)
     assert done.returncode == 0, done.stderr
     printed = spicerun.parse_values("\n".join(line for line in done.stdout.splitlines() if not line.startswith("#")))
-    assert printed == pytest.approx({"hv_max_v": 3.4, "cmim_max_v": 1.45, "lv_max_v": 2.5}, abs=0.002)
+    assert printed == pytest.approx({"hv_max_v": 3.4, "cmim_max_v": 1.45, "lv_max_v": 2.5, "stress_retries": 0}, abs=0.002)
     assert "# hv worst: xdut.xhv.xn1 d-s, of 2 devices" in done.stdout
     assert "# cmim worst: xdut.xcap.xc2 plus-minus, of 2 devices" in done.stdout
     assert "# lv worst: xdut.xlvp d-g, of 2 devices" in done.stdout
@@ -268,6 +279,24 @@ def test_ngspice_run_gives_the_known_largest_voltages(signoff_environment):
     assert [(row[0], row[3]) for row in table] == [("xdut.xhv.xn1", "d-s"), ("xdut.xhv.xp1", "d-g"), ("xdut.xlv.xn1", "g-s"),
                                                    ("xdut.xcap.xc2", "plus-minus"), ("xdut.xlvp", "d-g"), ("xtop", "plus-minus")]
     assert [float(row[4]) * 1e3 for row in table] == pytest.approx([9.0, 6.0, 3.0, 9.0, 6.0, 6.0], abs=0.05)
+
+
+def test_a_stopped_run_is_run_again_at_the_retry_step(signoff_environment, monkeypatch):
+    for name, value in signoff_environment.items():
+        monkeypatch.setenv(name, value)
+    ran, real = [], spicerun.run
+
+    def run(deck, log, folder):
+        ran.append(Path(deck).read_text())
+        if len(ran) == 1:
+            log.write_text("Doing analysis at TEMP = 27.000000\ndoAnalyses: TRAN:  Timestep too small; time = 1e-08\n")
+            raise SpiceError("ngspice: timestep too small")
+        return real(deck, log, folder)
+    monkeypatch.setattr(spicerun, "run", run)
+    devices, found, retries = stress_bench.measure(STIMULUS, signoff_environment["SIGNOFF_DIR"])
+    assert retries == 1 and len(ran) == 2
+    assert ".tran 0.1n 25n\n" in ran[0] and ".tran 0.1n 25n 0 7e-11\n" in ran[1]
+    assert found["hv"][:2] == (pytest.approx(3.4, abs=0.002), "xdut.xhv.xn1")
 
 
 def test_ngspice_error_fails(signoff_environment):

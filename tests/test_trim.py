@@ -317,11 +317,11 @@ def test_a_stop_is_told_from_other_errors():
     stop = "doAnalyses: TRAN:  Timestep too small; time = 6.5e-06, timestep = 1.25e-22\n"
     after = ("tran simulation(s) aborted\nError: measure  u_t1  when(WHEN) : out of interval\n"
              "Error: incomplete or empty netlist\nno simulations run!\n")
-    assert trim_bench.stopped(run + stop + after)
+    assert spicerun.stopped(run + stop + after)
     # an error before the stop, an error with no stop, or no error at all
-    assert not trim_bench.stopped(run + "Error: no such vector x\n" + stop)
-    assert not trim_bench.stopped(run + after)
-    assert not trim_bench.stopped(run)
+    assert not spicerun.stopped(run + "Error: no such vector x\n" + stop)
+    assert not spicerun.stopped(run + after)
+    assert not spicerun.stopped(run)
 
 
 def test_retry_runs_the_code_at_the_corner_and_the_shorter_step():
@@ -417,19 +417,19 @@ def test_runs_go_on_to_the_next_step_only_after_a_stop(tmp_path, monkeypatch):
 
     # a stop, then a clean run at the next step
     tried = runs([stop, "Doing analysis at TEMP = 27.000000\n"])
-    text, retries = trim_bench.run_with_retries(tmp_path, "deck", steps, lambda step: step)
+    text, retries = spicerun.run_with_retries(tmp_path, "deck", steps, lambda step: step)
     assert (retries, tried) == (1, [2e-9, 1e-9])
     assert "Timestep" not in text
     # a failure that is no stop is not run again
     tried = runs([other, ""])
     with pytest.raises(SpiceError):
-        trim_bench.run_with_retries(tmp_path, "deck", steps, lambda step: step)
+        spicerun.run_with_retries(tmp_path, "deck", steps, lambda step: step)
     assert tried == [2e-9]
     # a stop at every step fails at the last one
     tried = runs([stop, stop, stop])
     with pytest.raises(SpiceError):
-        trim_bench.run_with_retries(tmp_path, "deck", steps, lambda step: step)
+        spicerun.run_with_retries(tmp_path, "deck", steps, lambda step: step)
     assert tried == list(steps)
     # a clean first run needs no retry
     tried = runs(["Doing analysis at TEMP = 27.000000\n"])
-    assert trim_bench.run_with_retries(tmp_path, "deck", steps, lambda step: step)[1] == 0
+    assert spicerun.run_with_retries(tmp_path, "deck", steps, lambda step: step)[1] == 0
