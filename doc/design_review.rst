@@ -9,7 +9,8 @@ built (GD1 to GD4), by a reviewer given only the specification, the plan and the
 landed design was reviewed once more as measured (RV6 to RV8), and the second revision of the plan
 (a second rail level, soft-start and hysteresis by a ratio) before it was built (Q1 to Q5; Q1 and
 Q5 belong to the second level and soft-start, which are not built yet). The landed hysteresis by a
-ratio was reviewed as measured (RV9 to RV11). The table keeps each
+ratio was reviewed as measured (RV9 to RV11), and the landed design was read again for a long
+sleep and for its efficiency windows (RV12, RV13). The table keeps each
 failing case that held, its severity, the fix or the reason for none, and the bench, row or test
 that covers it. Figures are from the runs named in the README's results.
 
@@ -270,8 +271,8 @@ that covers it. Figures are from the runs named in the README's results.
      - The CI budget was already missed, and the second plan adds about half again.
      - high
      - Each bench's CPU measured and cut as RV6 and RV11; no row, corner or sample dropped. The
-       budget is still missed before the second level and soft-start are added (31,998 CPU s in
-       the CI run of 2026-12-26 14:12; about 24,000 CPU s from each bench's CPU at typical):
+       budget is still missed before the second level and soft-start are added (23,364 CPU s in
+       the CI run of 2026-12-27 04:13; about 24,000 CPU s from each bench's CPU at typical):
        open, signoff/pending ci_cpu.
      - .ci/run's printed wall and CPU; the README's table of each bench's CPU
    * - Q4
@@ -292,8 +293,8 @@ that covers it. Figures are from the runs named in the README's results.
      - medium
      - Closed with RV9: the cause was the comparator's own edge, neither the mos cap on the
        stack's node h3 nor the supply (copies of the deck). With the steered hysteresis current
-       sample 1's trimmed window is a whole limit cycle: 46.2 mV peak to peak, cmp's shortest gap
-       229.9 ns (CI run).
+       every sample's trimmed window holds whole limit cycles: 29.4 to 50.0 mV peak to peak,
+       cmp's shortest gap at least 203.3 ns (CI run).
      - own rows ripple_mismatch and cmp_min_gap_mismatch (trim bench, 8 samples)
    * - RV9
      - The comparator decides twice. Its hysteresis current, switched at the foot of its stack,
@@ -313,7 +314,7 @@ that covers it. Figures are from the runs named in the README's results.
        switches' gate kick, a mos cap holds hd through the break, and hd is tied to vin in
        shutdown (notes on the chatter at a burst's start). CI run: one edge at every crossing,
        nominal at the three corners and in all 24 samples (8 at each corner); cmp's shortest gap
-       at least 147.1 ns (efficiency bench, typical) over every whole-rail window. The comparator
+       at least 101.0 ns (efficiency bench, fast) over every whole-rail window. The comparator
        bench and comp_edge ramp through the thresholds at a 2 ns step and take their operating
        points in test mode where they can, since the steered comparator regenerates at its edge
        (notes on the steered comparator's stops).
@@ -337,11 +338,24 @@ that covers it. Figures are from the runs named in the README's results.
        bench's CPU measured at typical; the trim regulations start in the comparator's run state
        (no deck woke at the corners, 2 of 22 over the samples), comp_edge's tails creep half as
        far (67 against 88 CPU s), the level-shifter bench takes a 1 ns largest step (6 against
-       173 s); a head start for top_reg and eff was measured and dropped. The CI run of 14:12
-       took 31,998 CPU s and 4097 s on a slower machine (unchanged benches 40 to 75 % longer in
-       wall time); the runs that every row, corner and sample needs sum to about 24,000 CPU s
-       at typical, so the budget stays missed.
+       173 s); a head start for top_reg and eff was measured and dropped (the efficiency bench
+       has since taken it, RV13). The CI run of 2026-12-27 04:13 took 23,364 CPU s and 3047 s;
+       the runs that every row, corner and sample needs sum to about 24,000 CPU s at typical, so
+       the budget stays missed.
      - .ci/run's printed CPU; signoff/pending ci_cpu; the README's table of each bench's runs
+   * - RV12
+     - A sleep of tens of milliseconds at fast, 85 C: each boost latch, both inputs low, drifts
+       on leakage to a conducting state; 1.29 uA.
+     - high
+     - An sg13_hv NMOS on enb holds yb low.
+     - own row shutdown_current_sleep
+   * - RV13
+     - The efficiency windows lay in the settling after a wake: at slow 37.6 % against a settled
+       30.7 %.
+     - low
+     - The efficiency bench and the model's rail run start from their operating point, windows
+       after 2 us.
+     - efficiency, model_efficiency
    * - Q1
      - A soft-start at half the natural peak leaves no room for the 10 us start-up, and a
        half-rate clock fails both rows.

@@ -34,7 +34,7 @@ signoff/adaptrail.limits.toml.
 
 | mode | en | test | behaviour |
 |---|---|---|---|
-| shutdown | 0 | x | clocks rest with p1 = p2 = 0 and b1n = b2n = 1, switches off, comparator bias cut, VOUT discharged to 0 |
+| shutdown | 0 | x | clocks rest with p1 = p2 = 0 and b1n = b2n = 1, each boost latch held in its rest state, switches off, comparator bias cut, VOUT discharged to 0 |
 | regulation | 1 | 0 | the pump runs whole clock cycles while cmp = 1 and stops between the comparator's thresholds |
 | trim | 1 | 1 | the pump is gated off, the divider takes sar0..sar4, the comparator holds its hysteresis current in the run-state position (one threshold, no memory), cmp goes to the trim logic |
 
@@ -47,24 +47,24 @@ Min and max are the lowest and highest figure over the three sign-off corners (t
 slow_1p08V_m20C: ss, 1.08 V, -20 C; fast_1p32V_85C: ff, 1.32 V, 85 C), typ is the typical corner's;
 a row that the specification names at one corner has that figure alone. Source: "rail" is the whole
 circuit at transistor level with the pump core extracted and the other blocks schematic; "schematic"
-is a block bench; "model" is the Python model. Run: CI is the .ci/run of 2026-12-26 14:12 on a clean
-clone of commit 2ed68ac (both configurations SIGNOFF PASS), with the comparator whose hysteresis
-current is steered.
+is a block bench; "model" is the Python model. Run: CI is the .ci/run of 2026-12-27 04:13 on a clean
+clone of commit d6731a2 (both configurations SIGNOFF PASS).
 
 | parameter | conditions | min | typ | max | unit | limit | source | run |
 |---|---|---|---|---|---|---|---|---|
-| VOUT, code 16 | 10 uA, mean over whole limit cycles | 2.953 | 2.976 | 3.008 | V | 2.76 to 3.24 | rail | CI |
-| VOUT after trim | 10 uA, two whole limit cycles, found code | 2.990 | 2.994 | 3.016 | V | 2.94 to 3.06 | rail | CI |
-| VOUT after trim, 8 mismatch samples | typical, 10 uA | 2.991 | | 3.014 | V | 2.94 to 3.06 | rail | CI |
-| untrimmed error at code 16 | 10 uA, offset included | -1.52 | -0.81 | -0.04 | % | reported | rail | CI |
-| untrimmed error, 8 mismatch samples | typical, 10 uA | -4.73 | | +0.94 | % | reported | rail | CI |
-| ripple, peak to peak | 10 uA, driver static, code 16 | 36.0 | 52.6 | 57.2 | mV | at most 120 | rail | CI |
-| ripple after trim, 8 mismatch samples | typical, 10 uA, found code, two whole cycles | 29.4 | | 50.1 | mV | at most 120 (own row) | rail | CI |
-| supply current | 10 uA | | 99.8 | | uA | at most 200 | rail | CI |
-| efficiency | 20 uA | 22.2 | 28.6 | 37.6 | % | at least 18 (25 at typical, stretch) | rail | CI |
+| VOUT, code 16 | 10 uA, mean over whole limit cycles | 2.953 | 2.978 | 3.005 | V | 2.76 to 3.24 | rail | CI |
+| VOUT after trim | 10 uA, two whole limit cycles, found code | 2.989 | 2.994 | 3.016 | V | 2.94 to 3.06 | rail | CI |
+| VOUT after trim, 8 mismatch samples | typical, 10 uA | 2.988 | | 3.010 | V | 2.94 to 3.06 | rail | CI |
+| untrimmed error at code 16 | 10 uA, offset included | -1.54 | -0.81 | -0.04 | % | reported | rail | CI |
+| untrimmed error, 8 mismatch samples | typical, 10 uA | -2.33 | | +1.25 | % | reported | rail | CI |
+| ripple, peak to peak | 10 uA, driver static, code 16 | 36.0 | 55.0 | 54.3 | mV | at most 120 | rail | CI |
+| ripple after trim, 8 mismatch samples | typical, 10 uA, found code, two whole cycles | 29.4 | | 50.0 | mV | at most 120 (own row) | rail | CI |
+| supply current | 10 uA | | 100.0 | | uA | at most 200 | rail | CI |
+| efficiency | 20 uA, whole limit cycles after 2 us from the operating point | 22.1 | 26.9 | 30.7 | % | at least 18 (25 at typical, stretch) | rail | CI |
 | efficiency, model | 20 uA | 24.0 | 28.3 | 32.6 | % | within 15 % of the rail | model | CI |
-| start-up, en to VOUT within 2 % | 10 uA, VIN 1.08 V | 4.74 | 4.78 | 5.19 | us | at most 10 | rail | CI |
-| shutdown current | fast_1p32V_85C, trim logic unpowered | | | 68.2 | nA | at most 100 (20, stretch: missed) | rail | CI |
+| start-up, en to VOUT within 2 % | 10 uA, VIN 1.08 V, first entry into the band (see Regulation and start-up) | 4.74 | 4.78 | 5.19 | us | at most 10 | rail | CI |
+| shutdown current | fast_1p32V_85C, trim logic unpowered, 7 to 9 us after en falls, clock toggling | | | 68.1 | nA | at most 100 (20, stretch: missed) | rail | CI |
+| shutdown current after a long sleep | fast_1p32V_85C, 30 to 40 ms after VIN's ramp with en low, every pin static | | | 6.44 | nA | at most 100 (own row) | rail | CI |
 | pump current into 3.0 V | VOUT held, clock running | 48.6 | 56.8 | 61.9 | uA | at least 35 (own row) | extracted core, schematic driver | CI |
 | reverse current | burst gap, VOUT held at 3.0 V | 0.04 | 0.74 | 4.8 | nA | at most 100 (own row) | extracted core | CI |
 | trim span, code 0 | VOUT forced | -8.71 | -8.65 | -8.62 | % | at most -8 | schematic | CI |
@@ -80,9 +80,9 @@ current is steered.
 | comparator thresholds apart in test mode | code 16, at VOUT | 0.002 | 0.003 | 0.005 | mV | at most 1 (own row) | schematic, with the divider | CI |
 | comparator edges after a threshold crossing | code 16, each threshold both ways, at the rail's rate and on the divider's slow tail, 500 ns | 1 | 1 | 1 | edges | exactly 1 (own row) | schematic, with the divider | CI |
 | comparator edges after a crossing, 8 mismatch samples at each corner | as above | 1 | | 1 | edges | exactly 1 (own row) | schematic, with the divider | CI |
-| cmp's shortest low time in a regulation window | the smallest over top_reg and the trim bench's regulations (10 uA) and the eff bench (20 uA) | 147.1 | 147.1 | 259.4 | ns | at least 50 (own rows) | rail | CI |
-| sg13_hv, largest terminal voltage | start-up, shutdown, second wake | 3.07 | 3.07 | 3.15 | V | at most 3.3 | rail | CI |
-| sg13_lv, largest terminal voltage | as above | 1.37 | 1.47 | 1.54 | V | at most 1.65 (own row) | rail | CI |
+| cmp's shortest low time in a regulation window | the smallest over top_reg and the trim bench's regulations (10 uA) and the eff bench (20 uA) | 101.0 | 151.6 | 228.2 | ns | at least 50 (own rows) | rail | CI |
+| sg13_hv, largest terminal voltage | start-up, shutdown, second wake | 3.08 | 3.08 | 3.15 | V | at most 3.3 | rail | CI |
+| sg13_lv, largest terminal voltage | as above | 1.29 | 1.47 | 1.52 | V | at most 1.65 (own row) | rail | CI |
 | cap_cmim, largest voltage | as above | 3.03 | 3.04 | 3.07 | V | at most 15 | rail | CI |
 
 The comparator's hysteresis at VOUT is the figure at its input times the divider's ratio (4.57 at
@@ -152,24 +152,25 @@ corner. After trim, the regulated mean differs from 3.00 V by these parts, each 
 | one limit cycle against the next (each burst holds whole clock cycles; short and long cycles alternate at typical) | 2.985 to 2.997 V over ten cycles at typical, code 17 (0.4 %); the trimmed figure is the mean of two whole cycles (notes on the trim bench's CPU) | either |
 
 The offset is half a step plus half the hysteresis, so the terms of the two signs cancel on
-average. The measured trimmed means, each over two whole limit cycles, lie -0.32 % to +0.52 % from
-3.00 V at the corners and -0.30 % to +0.45 % over the eight mismatch samples (CI run), within the
+average. The measured trimmed means, each over two whole limit cycles, lie -0.35 % to +0.53 % from
+3.00 V at the corners and -0.40 % to +0.34 % over the eight mismatch samples (CI run), within the
 +-1 % that the terms above allow. The search runs at 27 C and 1.20 V, so the corners' means also
 carry the threshold's drift with temperature and supply: the slow corner's is the highest. In
-the CI run before, whose windows were one cycle and whose regulation decks mostly woke from
-VIN = 0, the slow corner read +1.11 %.
+the CI run of 2026-12-26 00:53, whose windows were one cycle and whose regulation decks mostly
+woke from VIN = 0, the slow corner read +1.11 %.
 
 ## Plots
 
-Made by `make plots` (scripts/plots.py, study/plots.toml) on 2026-12-26, 01:57 to 02:17, on a clean
-clone of commit e6c13e9 (the circuit of the CI run); each plot's runs and figures are in
-doc/plots.md. The pump core is extracted in every whole-rail run.
+Made by `make plots` (scripts/plots.py, study/plots.toml) on 2026-12-27, 02:38 to 03:21, on the
+circuit and benches of commit 2097670 (the circuit of the CI run); each plot's runs and figures
+are in doc/plots.md. The pump core is extracted in every whole-rail run.
 
 ![Efficiency against load current at typ_1p20V_27C: whole rail (transistors) at 5, 10, 20 and 40 uA, and the behavioural model's curve](plot_efficiency.png)
 
-Efficiency at typ_1p20V_27C: 18.3, 25.2, 30.4 and 30.9 % at 5, 10, 20 and 40 uA (whole rail,
-averaged over four to six whole limit cycles), model 19.3, 24.5, 28.3 and 30.6 %. The 20 uA
-point's window differs from the eff bench's, which gave 28.6 % in the CI run.
+Efficiency at typ_1p20V_27C: 17.8, 23.0, 26.9 and 29.9 % at 5, 10, 20 and 40 uA (whole rail
+from its operating point, averaged over five to seven whole limit cycles from the first cmp rise
+after 2 us), model 19.3, 24.5, 28.3 and 30.6 %. The 20 uA point is the efficiency bench's deck
+and window, 26.9 % in the CI run as well.
 
 ![Start-up waveform at typ_1p20V_27C, 10 uA: VOUT and cmp from the enable edge](plot_startup.png)
 
@@ -213,6 +214,13 @@ bounds the start-up. The doubler that makes vb2 is cross-coupled and starts from
 every corner in the startup and stress benches, which begin from VIN = 0 with en low and no
 initial conditions.
 
+The start-up time runs from the enable edge to VOUT's first entry into 2 % of its final value,
+which the startup bench takes as the mean of the second of two whole limit cycles after the
+start-up burst. At slow_1p08V_m20C VOUT overshoots that band once after the entry (to 3.068 V)
+while the limit cycle settles, and it stays within 2 % of its settled mean (2.994 V) from 5.71 us
+after the enable edge (the startup deck run on to 14 us at slow, 2026-12-27). The specification's
+10 us holds either way.
+
 ## Behavioural model
 
 model/adaptrail_model.py implements the switch-resistance-aware Dickson model of "A Comprehensive
@@ -222,15 +230,16 @@ alpha T and alpha B, and the efficiency), evaluated at the burst current I(VOUT)
 D, plus the drivers' energy per cycle and the static current. The model bench (command bench
 model) takes RPMP, VMAX and alpha T from a pump run at the same corner with VOUT held at 2.8 V and
 3.1 V, alpha B from the extracted core's plate loads, and the comparator's noise from a .noise run
-(an estimate: ngspice has no periodic noise analysis). Model bench runs of the CI run, pump core
-extracted, other blocks schematic:
+(an estimate: ngspice has no periodic noise analysis). The transistors' efficiency is the model
+bench's own rail run, the efficiency bench's deck and window. Model bench runs of the CI run, pump
+core extracted, other blocks schematic:
 
 | figure | typ_1p20V_27C | slow_1p08V_m20C | fast_1p32V_85C |
 |---|---|---|---|
-| efficiency at 20 uA, model / transistors | 28.3 / 29.6 % | 32.6 / 37.7 % | 24.0 / 22.7 % |
-| relative error (row model_efficiency, at most 15 %) | 4.4 % | 13.7 % | 5.7 % |
-| RPMP, VMAX | 41.8 kOhm, 5.38 V | 41.2 kOhm, 4.99 V | 46.1 kOhm, 5.86 V |
-| alpha T, alpha B | 0.186, 0.011 | 0.184, 0.010 | 0.197, 0.013 |
+| efficiency at 20 uA, model / transistors | 28.3 / 26.9 % | 32.6 / 30.7 % | 24.0 / 22.1 % |
+| relative error (row model_efficiency, at most 15 %) | 5.1 % | 5.9 % | 8.4 % |
+| RPMP, VMAX | 41.8 kOhm, 5.38 V | 41.1 kOhm, 4.99 V | 46.2 kOhm, 5.86 V |
+| alpha T, alpha B | 0.189, 0.011 | 0.173, 0.010 | 0.196, 0.013 |
 | comparator hysteresis at VOUT, code 16 (the model's sweep) | 17.3 mV | 13.6 mV | 22.2 mV |
 | comparator noise at VOUT, rms (estimate) | 1.27 mV | 1.25 mV | 1.27 mV |
 

@@ -128,3 +128,12 @@ benches that did not change took 40 to 75 % longer in wall time (stress 2220 to 
 1454 to 1585 s, the comparator bench 174 to 227 s a deck against 99 to 120 s), so the two sums do
 not compare; the cuts above are each measured against the bench as it was, on the same machine.
 ci_cpu stays listed.
+
+Since round 5 (not cuts, but changes that move the sum): the efficiency bench and the model
+bench's rail run now start from their operating point, since their woken windows lay in the
+settling of the limit cycle (notes on the efficiency windows); the efficiency bench takes 0.1 ns,
+432 CPU s a run against 360 s, and the model bench 622 against 816 s (means of the three corners,
+2026-12-27). The sleep bench adds one run of 95 CPU s at fast. The stress bench runs a deck that
+stops once more at 0.07 ns: in the CI run of 2026-12-27 04:13 its run at typical stopped at
+5.75 us and ran again (2777 s of wall time against 1562 and 1743 s at fast and slow). That run
+took 23,364 CPU s and 3047 s in all; ci_cpu stays listed.

@@ -32,3 +32,8 @@ The efficiency bench's wake at fast then stopped at its 0.2 ns step ("timestep t
 0.602 us, as xbo2's latch flipped at the end of a boost window); the same deck without the new
 device ran on. The efficiency bench now takes 0.1 ns, as top_reg and the stress bench do (notes on
 the efficiency windows).
+
+In the CI run of 2026-12-27 04:13 (clean clone of d6731a2) the sleep bench gave 6.44 nA at fast
+and every row held at each corner; the stress deck at typical stopped at its 0.1 ns step in the
+run before it and now runs again at 0.07 ns where it stops (sg13_hv 3.08, 3.15 and 3.15 V,
+sg13_lv 1.47, 1.29 and 1.52 V, cap_cmim 3.04, 3.07 and 3.03 V at typical, slow and fast).

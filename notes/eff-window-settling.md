@@ -46,3 +46,6 @@ model's 28.25, 32.55 and 23.98 % (errors 5.1, 5.9 and 8.4 %). CPU: 1295 s for th
 bench's three runs and 1866 s for the model bench's, against about 1080 and 2450 s before.
 The plots' efficiency runs (scripts/plots_bench.py eff) build their deck from the model bench's
 and start from the same operating point, their windows from 2 us.
+The CI run of 2026-12-27 04:13 (clean clone of d6731a2) gave the same figures: efficiency 26.87,
+30.75 and 22.12 %, model errors 5.1, 5.9 and 8.4 %, and the plots' 20 uA point (`make plots`,
+2026-12-27) 26.9 %, the efficiency bench's deck and window at typical.
