@@ -5,7 +5,8 @@ shutdown current after a long sleep: VIN ramp with en low, every other pin stati
 
 * VIN ramps in 1 us with en low and stays there; no .ic
 * the ramp is written in 100 ns pieces: ngspice takes a short step after each corner, where one
-* step of 100 ns or more across the power-up stops the run (notes on the simulation stops)
+* step of 100 ns or more across the power-up stops the run (notes on the boost latches in a
+* long shutdown)
 Vin vin_s 0 pwl(0 0 100n {0.1*vdd} 200n {0.2*vdd} 300n {0.3*vdd} 400n {0.4*vdd} 500n {0.5*vdd}
 + 600n {0.6*vdd} 700n {0.7*vdd} 800n {0.8*vdd} 900n {0.9*vdd} 1u {vdd})
 Rin vin_s vin 0.5

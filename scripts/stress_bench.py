@@ -184,7 +184,7 @@ def with_largest_step(body, step):
     if step is None:
         return list(body)
     card = transient_card(body)
-    fields = [*card[:4], *["0"] * (4 - len(card[:4]))][:4] + [f"{step:.6g}", *card[5:]]
+    fields = card[:4] + ["0"] * (4 - len(card)) + [f"{step:.6g}"] + card[5:]
     return [" ".join(fields) if re.match(r"(?i)\s*\.tran\b", line) else line for line in body]
 
 

@@ -8,6 +8,11 @@ step) gave 1288.6 nA over 30 to 40 ms (`signoff sim` at fast_1p32V_85C, 2026-12-
 boost latch of ar_clkdrv at ya 0.802 V and yb 1.315 V. The shutdown bench had met its row
 (68.2 nA), since it averages VIN's current 7 to 9 us after en falls, long before the drift.
 
+The sleep bench first stopped during VIN's ramp ("timestep too small" at 0.54 us with a 2 us
+largest step, at 0.81 us with a 10 ns print step, and at 0.54 us with a 100 ns largest step); a
+10 ns largest step ran through. VIN's ramp is now written in 100 ns pieces: ngspice takes a short
+step after each corner, and the 2 us largest step serves over the rest of the 40 ms.
+
 ## Cause
 
 In shutdown the gated rail vg is at 0, so both inputs of each ar_clkdrv_boost (e and eb) are low
